@@ -1,0 +1,33 @@
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists sweep test tcltest signoff clean
+
+all: sweep
+
+# GENERATED NETLISTS
+netlists: circuits/distip_dac.spice circuits/distip_decoder.spice
+
+circuits/distip_dac.spice: circuits/gen_dac.tcl
+	tclsh $<
+
+circuits/distip_decoder.spice: circuits/gen_decoder.tcl
+	tclsh $<
+
+# MAIN JOB
+sweep: netlists
+	signoff sim signoff/distip.toml sweep_1g2 --corner tt
+
+# TESTS AND SIGN-OFF
+test: tcltest signoff
+
+tcltest: netlists
+	tclsh tests/all.tcl
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+* DEVICE UNDER TEST
+xdut lo_ip lo_in lo_qp lo_qn code0 code1 code2 code3 code4 code5 quad0 quad1
++ band0 band1 iref out vdd vss distip
+vband0 band0 0 {vdd*bandbit0}
+vband1 band1 0 {vdd*bandbit1}
+vdd vdd 0 pwl(0 {vdd*rampfrom} 10n {vdd})
+vdrv vdrv 0 {vdd}
+vgnd vss 0 0
+iiref 0 iref 20u
+riref iref 0 1meg
+
+* LO PHASES THROUGH 50 OHM, 40 PS EDGES
+vlo_ip lo_ip_s 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
+vlo_qp lo_qp_s 0 pulse(0 {vdd} {per/4} 40p 40p {per/2-40p} {per})
+vlo_in lo_in_s 0 pulse(0 {vdd} {per/2} 40p 40p {per/2-40p} {per})
+vlo_qn lo_qn_s 0 pulse(0 {vdd} {3*per/4} 40p 40p {per/2-40p} {per})
+rlo_ip lo_ip_s lo_ip 50
+rlo_qp lo_qp_s lo_qp 50
+rlo_in lo_in_s lo_in 50
+rlo_qn lo_qn_s lo_qn 50
+
+* LOAD
+xwout out 0 cparasitic c=40f
+xload out lo_out vdd_load 0 lo_driver
+vload vdd_load 0 {vdd_load}
+
+* KIT CELLS FOR THE CODE PINS
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,0 +1,46 @@
+DISTIP phase two cycles after a code step against the settled phase, 1.2 GHz, band 1
+.include circuits/distip.spice
+.include benches/lo_driver.spice
+
+.param freq=1.2e9 per={1/freq}
+.param bandbit0=1 bandbit1=0
+.param rampfrom=1
+.param hold=20n
+.param lead=440p
+.csparam per={per}
+.csparam hold={hold}
+.csparam vdd={vdd}
+.include benches/drive.spice
+
+* CODE 0, THEN 43 AT T/8 AFTER THE LO_IP EDGE
+vc cb 0 pulse({vdd} 0 {hold+per/8-lead} 40p 40p 1 2)
+xi0 code0 cb vdrv 0 sg13g2_inv_1
+xi1 code1 cb vdrv 0 sg13g2_inv_1
+xi2 code2 vdrv vdrv 0 sg13g2_inv_1
+xi3 code3 cb vdrv 0 sg13g2_inv_1
+xi4 code4 vdrv vdrv 0 sg13g2_inv_1
+xi5 code5 cb vdrv 0 sg13g2_inv_1
+xq0 quad0 vdrv vdrv 0 sg13g2_inv_1
+xq1 quad1 vdrv vdrv 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(lo_ip) v(out)
+let stop = 2*hold + per/2
+tran 10p $&stop
+wrdata waves.txt v(lo_ip) v(out)
+
+* SECOND CYCLE AFTER THE STEP, THEN SETTLED
+echo "period $&per" > schedule.txt
+let threshold = vdd/2
+echo "threshold $&threshold" >> schedule.txt
+let start = hold + per + per/8
+let finish = start + per
+echo "window 1 $&start $&finish" >> schedule.txt
+let start = 2*hold - per
+let finish = start + per
+echo "window 2 $&start $&finish" >> schedule.txt
+.endc
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again by a second
+reading of the plan against the specification. Each finding below was worked
+through a concrete case. The table keeps the failing case, its severity, what
+we changed and the run that covers it. A finding that is not yet covered by a
+passing run says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. A code change right after an out edge leaves a differential
+       offset that only the leak removes; over a sweep the rising edge lags
+       by about 5 codes (largest step 2.7 degrees).
+     - serious
+     - The phase is the centre of the out pulse. Sweeps switch the units T/8
+       after the lo_ip rising edge, hold code 0 for 40 ns first and measure
+       the second cycle after each change. Duty is taken at held codes.
+     - sweep_1g2, sweep_1g0, sweep_2g0 (pulse-centre windows), the
+       step_hold row, tcltest cases of the pulse centre (measure-*)
+   * - R2. An empty bus at code 0 and a slow bus at one unit give a 4-code
+       jump near code 0 and an early reading at codes 62 and 63.
+     - serious
+     - Keep-alive sources of 5 units into both pairs of each integrator;
+       bus wiring about 0.1 pF.
+     - steps at codes 0 to 8 and 55 to 63 of every sweep
+   * - R3. An inverter comparator cannot bias at the summing common mode
+       (0.9 V at tt).
+     - serious
+     - sp and sn are AC-coupled through MIM capacitors into self-biased
+       inverters.
+     - rotate and startup at every corner, duty_2g0 at ss
+   * - R4. The common-mode window was computed with half the swing; at ff
+       the pairs go into triode near codes 0 and 63.
+     - serious
+     - C_s about 275 fF with half the current (see S1), geometric band
+       currents of 12, 15, 19 and 24 units, CMFB reference from a replica
+       of the switching device.
+     - the headroom run (pending), sweep_1g2 at ff
+   * - R5. The tail stack does not fit at ss, band 3, and quadrant switches
+       in the integrating path load the buses.
+     - serious
+     - Quadrant select moved into the LO path (transmission-gate selector
+       ahead of each integrator). Units are a 2u x 2.5u source and two
+       0.5u steering switches, Vdsat under 0.15 V.
+     - the headroom run (pending), sweep_1g2 at ss
+   * - R6. The comparator delay changes with code through the summing slope
+       changes at the LO edges.
+     - moderate
+     - First-stage time constant of 30 ps or less at ss; the model
+       interpolates the residuals of about twenty measured codes.
+     - sweep_1g2 max_step_deg; model_error_deg once the model exists
+   * - R7. CI would take about 535 CPU minutes.
+     - serious
+     - Model agreement from the sweep_1g2 run itself, model samples on the
+       DAC at DC and the core without the decoder, held codes for duty.
+     - CPU times in the bench log (doc/cpu_time.md)
+   * - R8. The locked limits cannot judge the drawn DAC.
+     - serious
+     - The array gets a configuration of kind analog with its own locked
+       limits before it is drawn.
+     - pending until the array is drawn
+   * - R9. The HD3 margin ignored the local step around 60 degrees.
+     - moderate
+     - The step budget applies in full around code 43, and the model takes
+       measured phases for codes 38 to 48 at each corner.
+     - hd3_reduction once the model exists
+   * - R10. Both switching devices go off at the LO crossover at ss.
+     - moderate
+     - The second restoring inverter is skewed (PMOS four times the NMOS),
+       so the gate drives cross above mid-rail; keep-alive holds the tail.
+     - steps at codes 0 to 8 of sweep_1g2 at ss
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. The supply budget omits the LO path. At ss, band 3, a switching
+       device carries 0.83 mA and the eight pair gates alone cost about
+       0.9 mA, so the total is near 2.4 mA against 1.7 mA.
+     - serious
+     - I_tot, keep-alive, C_s and pair width were halved together (unit
+       3 to 6 uA, C_s about 275 fF, pairs 15u), which keeps swing, slope
+       and overdrive.
+     - supply at tt
+   * - S2. Inverters self-biased at their trip point have almost no gain at
+       ss, 1.08 V, -40 C.
+     - serious
+     - Each input is AC-coupled separately to the NMOS and the PMOS gate of
+       its first inverter; the NMOS gate is biased from a mirror and the
+       PMOS gate through the feedback resistor.
+     - comparator block testbench at ss (doc/comparator.md), duty_2g0
+   * - S3. The CMFB stability bench can measure a collapsed operating point
+       and pass.
+     - serious
+     - cmfb runs at code 32 with I high and Q low, where both nodes sink
+       42 units, and prints the common-mode error of that operating point,
+       which its own row bounds.
+     - cmfb (phase_margin_deg and cm_error_mv)
+   * - S4. Capacitance-only extraction makes the unit-current error row pass
+       for any layout.
+     - serious
+     - The array netlist used for extracted benches must carry the
+       resistance of the vss mesh and the two buses.
+     - pending until the array is drawn

@@ -1,0 +1,1 @@
+package ifneeded phase 1.0 [list source [file join $dir phase.tcl]]
