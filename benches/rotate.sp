@@ -7,6 +7,8 @@ DISTIP rotation through the four quadrants at 1.2 GHz, band 1
 .param rampfrom=1
 .param hold=20n
 .param lead=440p
+.param target={3*per/8+130p}
+.csparam target={target}
 .csparam per={per}
 .csparam hold={hold}
 .csparam vdd={vdd}
@@ -16,9 +18,9 @@ DISTIP rotation through the four quadrants at 1.2 GHz, band 1
 * Point n = 0..7 is quadrant n/2 at code 0 (n even) or 32 (n odd), eight
 * cycles each, so the offset left by a quadrant change decays for about
 * three R.C_s before the last cycle is measured.
-vc5 c5b 0 pulse({vdd} 0 {hold+per/8-lead+8*per} 40p 40p {8*per-40p} {16*per})
-vq0 q0b 0 pulse({vdd} 0 {hold+per/8-lead+16*per} 40p 40p {16*per-40p} {32*per})
-vq1 q1b 0 pulse({vdd} 0 {hold+per/8-lead+32*per} 40p 40p {32*per-40p} {64*per})
+vc5 c5b 0 pulse({vdd} 0 {hold+target-lead+8*per} 40p 40p {8*per-40p} {16*per})
+vq0 q0b 0 pulse({vdd} 0 {hold+target-lead+16*per} 40p 40p {16*per-40p} {32*per})
+vq1 q1b 0 pulse({vdd} 0 {hold+target-lead+32*per} 40p 40p {32*per-40p} {64*per})
 xi0 code0 vdrv vdrv 0 sg13g2_inv_1
 xi1 code1 vdrv vdrv 0 sg13g2_inv_1
 xi2 code2 vdrv vdrv 0 sg13g2_inv_1
@@ -33,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lo_ip) v(out)
-let stop = hold + 64*per + per/4
+let stop = hold + 65*per + per/4
 tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 
@@ -43,7 +45,7 @@ let threshold = vdd/2
 echo "threshold $&threshold" >> schedule.txt
 let n = 0
 while n < 8
-  let start = hold + (8*n+7)*per + per/8
+  let start = hold + (8*n+7)*per + target
   let finish = start + per
   echo "window $&n $&start $&finish" >> schedule.txt
   let n = n + 1

@@ -7,13 +7,15 @@ DISTIP phase two cycles after a code step against the settled phase, 1.2 GHz, ba
 .param rampfrom=1
 .param hold=20n
 .param lead=440p
+.param target={3*per/8+130p}
+.csparam target={target}
 .csparam per={per}
 .csparam hold={hold}
 .csparam vdd={vdd}
 .include benches/drive.spice
 
-* CODE 0, THEN 43 AT T/8 AFTER THE LO_IP EDGE
-vc cb 0 pulse({vdd} 0 {hold+per/8-lead} 40p 40p 1 2)
+* CODE 0, THEN 43
+vc cb 0 pulse({vdd} 0 {hold+target-lead} 40p 40p 1 2)
 xi0 code0 cb vdrv 0 sg13g2_inv_1
 xi1 code1 cb vdrv 0 sg13g2_inv_1
 xi2 code2 vdrv vdrv 0 sg13g2_inv_1
@@ -28,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lo_ip) v(out)
-let stop = 2*hold + per/2
+let stop = 2*hold + per + per/2
 tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 
@@ -36,7 +38,7 @@ wrdata waves.txt v(lo_ip) v(out)
 echo "period $&per" > schedule.txt
 let threshold = vdd/2
 echo "threshold $&threshold" >> schedule.txt
-let start = hold + per + per/8
+let start = hold + per + target
 let finish = start + per
 echo "window 1 $&start $&finish" >> schedule.txt
 let start = 2*hold - per

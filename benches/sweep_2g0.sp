@@ -7,6 +7,8 @@ DISTIP code sweep of quadrant 0 at 2.0 GHz, band 3
 .param rampfrom=1
 .param hold=20n
 .param lead=440p
+.param target={3*per/8+130p}
+.csparam target={target}
 .csparam per={per}
 .csparam hold={hold}
 .csparam vdd={vdd}

@@ -1,14 +1,16 @@
 * CODE COUNTER THROUGH KIT INVERTERS
-* Bit b of k = 0..63 toggles every 2^b steps of two LO cycles. Edges come
-* lead before T/8 after the lo_ip rising edge, so the units switch at T/8.
-* lead is the delay from a code pin to the steering levels, 350 to 525 ps at
-* tt in the decoder's own 64-code run.
-vc0 c0b 0 pulse({vdd} 0 {hold+per/8-lead+2*per} 40p 40p {2*per-40p} {4*per})
-vc1 c1b 0 pulse({vdd} 0 {hold+per/8-lead+4*per} 40p 40p {4*per-40p} {8*per})
-vc2 c2b 0 pulse({vdd} 0 {hold+per/8-lead+8*per} 40p 40p {8*per-40p} {16*per})
-vc3 c3b 0 pulse({vdd} 0 {hold+per/8-lead+16*per} 40p 40p {16*per-40p} {32*per})
-vc4 c4b 0 pulse({vdd} 0 {hold+per/8-lead+32*per} 40p 40p {32*per-40p} {64*per})
-vc5 c5b 0 pulse({vdd} 0 {hold+per/8-lead+64*per} 40p 40p {64*per-40p} {128*per})
+* Bit b of k = 0..63 toggles every 2^b steps of two LO cycles. The pins move
+* lead (the decoder delay, 350 to 525 ps at tt) before target, so the units
+* switch about 3T/8 plus the LO path delay after the lo_ip edge. There both
+* integrators steer the same way, so a unit that glitches to the other bus
+* while the row lines settle adds no charge, and moving one unit leaves an
+* offset of only u.T/(4.C_s), about 3 mV at 1.2 GHz.
+vc0 c0b 0 pulse({vdd} 0 {hold+target-lead+2*per} 40p 40p {2*per-40p} {4*per})
+vc1 c1b 0 pulse({vdd} 0 {hold+target-lead+4*per} 40p 40p {4*per-40p} {8*per})
+vc2 c2b 0 pulse({vdd} 0 {hold+target-lead+8*per} 40p 40p {8*per-40p} {16*per})
+vc3 c3b 0 pulse({vdd} 0 {hold+target-lead+16*per} 40p 40p {16*per-40p} {32*per})
+vc4 c4b 0 pulse({vdd} 0 {hold+target-lead+32*per} 40p 40p {32*per-40p} {64*per})
+vc5 c5b 0 pulse({vdd} 0 {hold+target-lead+64*per} 40p 40p {64*per-40p} {128*per})
 xi0 code0 c0b vdrv 0 sg13g2_inv_1
 xi1 code1 c1b vdrv 0 sg13g2_inv_1
 xi2 code2 c2b vdrv 0 sg13g2_inv_1
@@ -25,18 +27,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lo_ip) v(out)
-let stop = hold + 128*per + per/4
+let stop = hold + 129*per + per/4
 tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 
 * MEASURED CYCLES
-* Code k is set at hold + 2k.per + per/8, and the second cycle after it is measured.
+* Code k is set at hold + 2k.per + target, and the second cycle after it is measured.
 echo "period $&per" > schedule.txt
 let threshold = vdd/2
 echo "threshold $&threshold" >> schedule.txt
 let k = 0
 while k < 64
-  let start = hold + (2*k+1)*per + per/8
+  let start = hold + (2*k+1)*per + target
   let finish = start + per
   echo "window $&k $&start $&finish" >> schedule.txt
   let k = k + 1
