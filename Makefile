@@ -17,6 +17,8 @@ circuits/distip_decoder.spice: circuits/gen_decoder.tcl
 # MAIN JOB
 sweep: netlists
 	signoff sim signoff/distip.toml sweep_1g2 --corner tt
+	@grep -E '^(phase_deg|step_deg|max_step_deg|mean_step_deg)' \
+	  build/signoff/distip.sim.sweep_1g2/spec/sweep_1g2/tt/post.log
 
 # TESTS AND SIGN-OFF
 test: tcltest signoff

@@ -78,25 +78,26 @@ meas ac cin2g0 find cin at=2e9
 let tauhigh = 1/(2*pi*fhigh)
 let tauunity = 1/(2*pi*funity)
 echo "AC first stage: peak gain $&gpeak, gain at 1.2 GHz $&g1g2, gain at 2.0 GHz $&g2g0"
-echo "AC corners $&flow to $&fhigh Hz (pole time constant $&tauhigh s), unity gain $&funity Hz (time constant $&tauunity s)"
+echo "AC band $&flow to $&fhigh Hz (upper corner time constant $&tauhigh s), unity gain $&funity Hz (time constant $&tauunity s)"
 echo "AC capacitance seen by sp at 2 GHz $&cin2g0 F"
 
 * TRANSIENT CASES
-* case: 0 nominal, 1-2 slope 0.6 and 1.4, 3-7 codes 16 to 60, 8 at 2.0 GHz
+* case: 0 nominal, 1-2 slope 0.6 and 1.4, 3-11 codes 8 to 62, 12 at 2.0 GHz
 * Vectors that outlive one run are kept in the const plot.
 setplot const
-compose freqs values 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 2.0e9
-compose slopes values 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.696e9
-compose scales values 1 0.6 1.4 1 1 1 1 1 1
-compose codes values 0 0 0 16 32 48 56 60 0
+compose freqs values 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 1.2e9 2.0e9
+compose slopes values 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.435e9 0.696e9
+compose scales values 1 0.6 1.4 1 1 1 1 1 1 1 1 1 1
+compose codes values 0 0 0 8 16 24 32 40 48 56 60 62 0
 let ncase = length(codes)
-let dcmp = vector(ncase)
-let dout = vector(ncase)
-let dutycmp = vector(ncase)
-let dutyout = vector(ncase)
-let icmp = vector(ncase)
-let ibf = vector(ncase)
-let tstop = 20n
+* A case whose measures fail keeps -1 in these vectors and is counted below.
+let dcmp = vector(ncase)*0 - 1
+let dout = vector(ncase)*0 - 1
+let dutycmp = vector(ncase)*0 - 1
+let dutyout = vector(ncase)*0 - 1
+let icmp = vector(ncase)*0 - 1
+let ibf = vector(ncase)*0 - 1
+let tstop = 12n
 let vsup = 0
 let k = 0
 while const.k < const.ncase
@@ -160,19 +161,37 @@ end
 * SUMMARY
 setplot const
 let slopechange = dout[1] - dout[2]
-let codedelays = vector(6)
+compose codelist values 0 8 16 24 32 40 48 56 60 62
+let codedelays = vector(10)
 let codedelays[0] = dout[0]
-let codedelays[1] = dout[3]
-let codedelays[2] = dout[4]
-let codedelays[3] = dout[5]
-let codedelays[4] = dout[6]
-let codedelays[5] = dout[7]
+let j = 1
+while j < 10
+  let codedelays[j] = dout[j + 2]
+  let j = j + 1
+end
 let coderange = vecmax(codedelays) - vecmin(codedelays)
+let perstep = vector(9)
+let j = 0
+while j < 9
+  let perstep[j] = (codedelays[j + 1] - codedelays[j])/(codelist[j + 1] - codelist[j])
+  let j = j + 1
+end
+let stepmax = vecmax(perstep)
+let stepmin = vecmin(perstep)
+let failed = 0
+let j = 0
+while j < ncase
+  if dout[j] < 0
+    let failed = failed + 1
+  end
+  let j = j + 1
+end
+echo "FAILED cases: $&failed"
 echo "SLOPE delay at 0.6x minus delay at 1.4x: $&slopechange s"
-echo "CODE spread of delay over codes 0 to 60 at 1.2 GHz: $&coderange s"
+echo "CODE spread of delay over codes 0 to 62 at 1.2 GHz: $&coderange s, change per code between listed codes $&stepmin to $&stepmax s"
 
 * POWER-UP
-* vdd ramps over 10 ns with the summing nodes running. Delay and duty are read from windows that start at 20, 30, 48 and 76 ns.
+* vdd ramps over 10 ns with the summing nodes running. Delay and duty are read from windows that start at 15, 20, 30 and 36 ns.
 alterparam freq = 1.2e9
 alterparam slope = 0.435e9
 alterparam scale = 1
@@ -180,10 +199,13 @@ alterparam code = 0
 alterparam powerup = 1
 reset
 save v(sp) v(sn) v(out) i(vcomp)
-tran 1p 80n
+tran 1p 40n
 let vdiff = v(sp) - v(sn)
 let half = const.vsup/2
-foreach tstart 20n 30n 48n 76n
+foreach tstart 15n 20n 30n 36n
+  unlet tinr tinf tor tof tor2
+  let dpu = -1
+  let dutypu = -1
   meas tran tinr when vdiff=0 rise=1 td=$tstart
   meas tran tinf when vdiff=0 fall=1 td=$&tinr
   meas tran tor when v(out)=$&half rise=1 td=$&tinr

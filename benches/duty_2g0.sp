@@ -11,7 +11,7 @@ DISTIP duty cycle at codes 0 and 43 held, 2.0 GHz, band 3
 .csparam target={target}
 .csparam per={per}
 .csparam hold={hold}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 .include benches/drive.spice
 
 * CODE 0, THEN 43 AFTER ONE HOLD
@@ -36,9 +36,9 @@ wrdata waves.txt v(lo_ip) v(out)
 
 * LAST CYCLE OF EACH HOLD
 echo "period $&per" > schedule.txt
-let threshold = vdd/2
+let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
-let start = hold - 2*per + per/8
+let start = hold - 2*per
 let finish = start + per
 echo "window 0 $&start $&finish" >> schedule.txt
 let start = 2*hold - per

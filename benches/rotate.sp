@@ -5,13 +5,13 @@ DISTIP rotation through the four quadrants at 1.2 GHz, band 1
 .param freq=1.2e9 per={1/freq}
 .param bandbit0=1 bandbit1=0
 .param rampfrom=1
-.param hold=20n
+.param hold=30n
 .param lead=440p
 .param target={3*per/8+130p}
 .csparam target={target}
 .csparam per={per}
 .csparam hold={hold}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 .include benches/drive.spice
 
 * CODE AND QUADRANT STEPS
@@ -41,11 +41,11 @@ wrdata waves.txt v(lo_ip) v(out)
 
 * LAST CYCLE OF EACH POINT
 echo "period $&per" > schedule.txt
-let threshold = vdd/2
+let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
 let n = 0
 while n < 8
-  let start = hold + (8*n+7)*per + target
+  let start = hold + (8*n+7)*per
   let finish = start + per
   echo "window $&n $&start $&finish" >> schedule.txt
   let n = n + 1

@@ -6,7 +6,7 @@ DISTIP start-up from a 10 ns supply ramp with the LO running, 1.2 GHz, band 1
 .param bandbit0=1 bandbit1=0
 .param rampfrom=0
 .csparam per={per}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 .include benches/drive.spice
 
 * CODE 43, QUADRANT 0
@@ -27,8 +27,8 @@ save v(lo_ip) v(out) v(vdd)
 tran 10p 120n
 wrdata waves.txt v(lo_ip) v(out) v(vdd)
 echo "period $&per" > schedule.txt
-let threshold = vdd/2
+let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
-echo "supply v(vdd) $&vdd" >> schedule.txt
+echo "supply v(vdd) $&supply" >> schedule.txt
 .endc
 .end

@@ -11,7 +11,7 @@ DISTIP phase two cycles after a code step against the settled phase, 1.2 GHz, ba
 .csparam target={target}
 .csparam per={per}
 .csparam hold={hold}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 .include benches/drive.spice
 
 * CODE 0, THEN 43
@@ -36,9 +36,9 @@ wrdata waves.txt v(lo_ip) v(out)
 
 * SECOND CYCLE AFTER THE STEP, THEN SETTLED
 echo "period $&per" > schedule.txt
-let threshold = vdd/2
+let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
-let start = hold + per + target
+let start = hold + per
 let finish = start + per
 echo "window 1 $&start $&finish" >> schedule.txt
 let start = 2*hold - per

@@ -11,7 +11,7 @@ DISTIP code sweep of quadrant 0 at 1.2 GHz, band 1
 .csparam target={target}
 .csparam per={per}
 .csparam hold={hold}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 .include benches/drive.spice
 .include benches/sweep_body.spice
 .end

@@ -32,13 +32,14 @@ tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 
 * MEASURED CYCLES
-* Code k is set at hold + 2k.per + target, and the second cycle after it is measured.
+* Code k is set at hold + 2k.per + target. The measured cycle starts at the
+* next lo_ip edge, so its window never splits a pulse at the phases seen here.
 echo "period $&per" > schedule.txt
-let threshold = vdd/2
+let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
 let k = 0
 while k < 64
-  let start = hold + (2*k+1)*per + target
+  let start = hold + (2*k+1)*per
   let finish = start + per
   echo "window $&k $&start $&finish" >> schedule.txt
   let k = k + 1
