@@ -65,7 +65,7 @@ First review
      - serious
      - Model agreement from the sweep_1g2 run itself, model samples on the
        DAC at DC and the core without the decoder, held codes for duty.
-     - CPU times in the bench log (doc/cpu_time.md)
+     - the note on CPU time of the benches
    * - R8. The locked limits cannot judge the drawn DAC.
      - serious
      - The array gets a configuration of kind analog with its own locked
@@ -107,7 +107,7 @@ Second review
      - Each input is AC-coupled separately to the NMOS and the PMOS gate of
        its first inverter; the NMOS gate is biased from a mirror and the
        PMOS gate through the feedback resistor.
-     - comparator block testbench at ss (doc/comparator.md), duty_2g0
+     - the comparator block testbench at ss (comparator design note), duty_2g0
    * - S3. The CMFB stability bench can measure a collapsed operating point
        and pass.
      - serious

@@ -37,7 +37,29 @@ buffer drives the PA LO driver.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the whole `signoff run` of commit 4408980, with
+every block simulated from its SPICE schematic (no layout is drawn yet) and
+the real-number model not yet built. Rows not met stand in signoff/pending.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Largest step, 1.2 GHz, band 1 | 1.9 deg | 2.20 | 11.2 | no value | schematic, sweep_1g2 |
+| Largest step, 1.0 GHz, band 0 | 2.1 deg | 2.18 | | | schematic, sweep_1g0 |
+| Largest step, 2.0 GHz, band 3 | 2.1 deg | 7.40 | | | schematic, sweep_2g0 |
+| Duty cycle, 2.0 GHz, codes 0 and 43 | 47 to 53 % | | 52.7, 55.8 | | schematic, duty_2g0 |
+| Supply current, 1.2 GHz, code 43 | 1.7 mA | 1.30 | | | schematic, supply |
+| Rotation error, k = 0 and 32 of each quadrant | 6 deg | 3.27 | 3.25 | 6.89 | schematic, rotate |
+| CMFB phase margin | 45 deg | 104.8 | 97.6 | 115.4 | schematic, cmfb |
+| CMFB common-mode error | 50 mV | 26.0 | 24.4 | 25.9 | schematic, cmfb |
+| Start-up settling | 100 ns | 47.1 | 55.7 | 39.5 | schematic, startup |
+| Step and hold, 0 to 43 | 0.14 deg | 34.4 | 66.9 | 31.8 | schematic, step_hold |
+| Largest step with mismatch | 2.1 deg | not built | | | model |
+| HD3 reduction | 30 dB | not built | | | model |
+| Model against transistors | 0.7 deg | not built | | | model |
+
+The rotation at tt (the main function at the typical corner), the supply
+current, the CMFB rows and the start-up are met. The open causes are written up in the
+design failure notes and in the design review.
 
 ## Set-up
 
