@@ -60,7 +60,10 @@ First review
      - moderate
      - First-stage time constant of 30 ps or less at ss; the model
        interpolates the residuals of about twenty measured codes.
-     - sweep_1g2 max_step_deg; model_error_deg once the model exists
+     - sweep_1g2 max_step_deg; model_error_deg once the model exists.
+       Still open: the comparator block testbench shows a delay spread of
+       16 ps over codes 0 to 62 at tt, about 0.3 degree a code near
+       mid-code against the 0.10 degree line of the budget.
    * - R7. CI would take about 535 CPU minutes.
      - serious
      - Model agreement from the sweep_1g2 run itself, model samples on the
@@ -100,21 +103,23 @@ Second review
      - I_tot, keep-alive, C_s and pair width were halved together (unit
        3 to 6 uA, C_s about 275 fF, pairs 15u), which keeps swing, slope
        and overdrive.
-     - supply at tt
+     - supply at tt: 1.30 mA (schematic, whole run of commit 4408980)
    * - S2. Inverters self-biased at their trip point have almost no gain at
        ss, 1.08 V, -40 C.
      - serious
      - Each input is AC-coupled separately to the NMOS and the PMOS gate of
        its first inverter; the NMOS gate is biased from a mirror and the
        PMOS gate through the feedback resistor.
-     - the comparator block testbench at ss (comparator design note), duty_2g0
+     - the comparator block testbench at ss (comparator design note): a
+       first-stage gain of 4.3 at 2 GHz; duty_2g0
    * - S3. The CMFB stability bench can measure a collapsed operating point
        and pass.
      - serious
      - cmfb runs at code 32 with I high and Q low, where both nodes sink
        42 units, and prints the common-mode error of that operating point,
        which its own row bounds.
-     - cmfb (phase_margin_deg and cm_error_mv)
+     - cmfb (phase_margin_deg and cm_error_mv): 98 to 115 degrees and 24
+       to 26 mV over the three corners (schematic)
    * - S4. Capacitance-only extraction makes the unit-current error row pass
        for any layout.
      - serious
