@@ -1,9 +1,10 @@
 # Row-boundary glitches in the code sweep
 
-The first full sweep at 1.2 GHz, tt (schematic, code pins moved T/8 after the
-lo_ip edge less the decoder delay) read the steps into codes 8, 16, ... 56
+A sweep at 1.2 GHz, tt (signoff sim of sweep_1g2 on the schematic, with a
+scratch copy of the comparator whose bias resistors were 30 and 100 kohm,
+code pins moved T/8 after the lo_ip edge less the decoder delay) read the steps into codes 8, 16, ... 56
 low or negative and the steps out of them 2.5 to 4.4 degrees, so the largest
-step was 4.4 degrees where the static law gives about 1.6.
+step was 4.4 degrees where the static law of the core gives about 1.6.
 
 Cause: when the code crosses a row boundary the row lines settle about
 250 ps after the column lines, and up to 19 units swing to the wrong bus and
