@@ -6,12 +6,15 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: sweep
 
 # GENERATED NETLISTS
-netlists: circuits/distip_dac.spice circuits/distip_decoder.spice
+netlists: circuits/distip_dac.spice circuits/distip_decoder.spice benches/dac_steering.spice
 
 circuits/distip_dac.spice: circuits/gen_dac.tcl
 	tclsh $<
 
 circuits/distip_decoder.spice: circuits/gen_decoder.tcl
+	tclsh $<
+
+benches/dac_steering.spice: benches/gen_steering.tcl
 	tclsh $<
 
 # MAIN JOB

@@ -296,9 +296,11 @@ proc phase::measure {waves schedule args} {
     set results {}
     foreach window $windows {
         lassign $window label start end
+        # A window holds the pulses centred from its start up to, not at, its
+        # end, so a pulse centred on the boundary of two windows is read once.
         set chosen ""
         foreach pulse $outPulses {
-            if {[lindex $pulse 0] >= $start && [lindex $pulse 0] <= $end} {
+            if {[lindex $pulse 0] >= $start && [lindex $pulse 0] < $end} {
                 set chosen $pulse
                 break
             }

@@ -319,6 +319,43 @@ test measure-1.6 {first pulse of a window that holds two phases} -body {
     measure_folder $folder
 } -match near -result {0 151.9 40.0}
 
+# Pulses centred on a window boundary, as at ff where the output sits near
+# 0 degrees. Each window is one period, abutting the next.
+proc boundary_case {name phases} {
+    set folder [folder $name]
+    set segments {}
+    set label 0
+    foreach phase $phases {
+        lappend segments [list $label $phase 50]
+        incr label
+    }
+    cases::sequence $folder $segments
+    set schedule "period 1e-9\nthreshold 0.6\n"
+    set label 0
+    foreach phase $phases {
+        set start [expr {4 * $label + 2}]
+        append schedule "window $label ${start}e-9 [expr {$start + 1}]e-9\n"
+        incr label
+    }
+    cases::write [file join $folder schedule.txt] $schedule
+    return $folder
+}
+
+test measure-1.7 {just after the window start, then just before it} -body {
+    measure_folder [boundary_case measure-1.7 {0.05 -0.3}]
+} -match near -result {0 0.05 50.0 1 359.7 50.0}
+
+test measure-1.8 {just before the window start, then just after it} -body {
+    measure_folder [boundary_case measure-1.8 {-0.3 0.05}]
+} -match near -result {0 359.7 50.0 1 0.05 50.0}
+
+test measure-1.9 {pulse centred on the end of one window and the start of the next} -body {
+    set folder [folder measure-1.9]
+    cases::sequence $folder {{0 0.0 40}}
+    cases::write [file join $folder schedule.txt] "period 1e-9\nthreshold 0.6\nwindow 0 1e-9 2e-9\nwindow 1 2e-9 3e-9\n"
+    measure_folder $folder
+} -match near -result {0 0.0 40.0 1 0.0 40.0}
+
 test measure-2.1 {window with no out pulse} -body {
     set folder [folder measure-2.1]
     cases::sequence $folder {{1 97.3 50} {2 "" 50} {3 99.0 50}}
@@ -415,6 +452,18 @@ test sweep-1.5 {table for the model, folder from SIGNOFF_DIR} -setup {
     unset -nocomplain env(SIGNOFF_DIR)
     array set env $saved
 } -result [list 0 "code,phase_deg,duty_pct\n0,97.3000,50.0000\n1,151.9000,40.0000\n"]
+
+test sweep-1.6 {sweep through 0 degrees with pulses on the window starts} -body {
+    set folder [boundary_case sweep-1.6 {358.1 359.95 0.05 1.3}]
+    lassign [run sweep.tcl $folder] status out err
+    list $status [dict get [figures $out] max_step_deg] [dict get [figures $out] step_deg_2] [dict get [figures $out] phase_deg_2]
+} -match near -result {0 1.85 0.1 0.05}
+
+test sweep-1.7 {sweep through 0 degrees falling, pulses on the window starts} -body {
+    set folder [boundary_case sweep-1.7 {1.3 0.05 359.95 358.1}]
+    lassign [run sweep.tcl $folder] status out err
+    list $status [dict get [figures $out] max_step_deg] [dict get [figures $out] step_deg_1] [dict get [figures $out] phase_deg_1]
+} -match near -result {0 1.85 -1.25 0.05}
 
 test sweep-2.1 {missing folder} -body {
     run sweep.tcl [file join $scratch nowhere]
