@@ -29,10 +29,23 @@ test: tcltest signoff
 tcltest: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 clean:
 	rm -rf build
+
+# LAYOUT
+.PHONY: layout layout-picture
+
+# Magic stays at its prompt after a script error, so stdin is closed and the GDS checked.
+layout:
+	rm -f build/layout/distip_dac.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/distip_dac.tcl < /dev/null
+	test -s build/layout/distip_dac.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py
