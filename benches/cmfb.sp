@@ -23,7 +23,7 @@ vband1 band1 0 0
 vcode code5 0 {vdd}
 vcodelow codelow 0 0
 xbias iref band0 band1 vbn ibc vdd vss distip_bias
-xdecoder vdd vss codelow codelow codelow codelow codelow code5
+xdecoder vdd vss vdd codelow codelow codelow codelow codelow code5
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15
 + sa16 sa17 sa18 sa19 sa20 sa21 sa22 sa23 sa24 sa25 sa26 sa27 sa28 sa29 sa30 sa31
 + sa32 sa33 sa34 sa35 sa36 sa37 sa38 sa39 sa40 sa41 sa42 sa43 sa44 sa45 sa46 sa47
@@ -65,10 +65,16 @@ ac dec 40 1meg 20g
 let loop = -v(cmfb_out)/v(cmfb_in)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-meas ac crossover_hz when loop_db=0 fall=1
-meas ac phase_at_crossover find loop_deg when loop_db=0 fall=1
 meas ac dc_gain_db find loop_db at=1meg
-let phase_margin_deg = 180 + phase_at_crossover
-echo "phase_margin_deg = $&phase_margin_deg"
+
+* A loop with less than unity gain has no crossover and no phase margin.
+if dc_gain_db > 0
+  meas ac crossover_hz when loop_db=0 fall=1
+  meas ac phase_at_crossover find loop_deg when loop_db=0 fall=1
+  let phase_margin_deg = 180 + phase_at_crossover
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  echo "no crossover: the loop gain at 1 MHz is $&dc_gain_db dB"
+end
 .endc
 .end

@@ -5,23 +5,20 @@ DISTIP duty cycle at codes 0 and 43 held, 2.0 GHz, band 3
 .param freq=2.0e9 per={1/freq}
 .param bandbit0=1 bandbit1=1
 .param rampfrom=1
-.param hold=20n
-.param lead=440p
-.param target={3*per/8+130p}
-.csparam target={target}
+.param hold=40n
 .csparam per={per}
 .csparam hold={hold}
 .csparam supply={vdd}
 .include benches/drive.spice
 
 * CODE 0, THEN 43 AFTER ONE HOLD
-vc cb 0 pulse({vdd} 0 {hold+target-lead} 40p 40p 1 2)
-xi0 code0 cb vdrv 0 sg13g2_inv_1
-xi1 code1 cb vdrv 0 sg13g2_inv_1
-xi2 code2 vdrv vdrv 0 sg13g2_inv_1
-xi3 code3 cb vdrv 0 sg13g2_inv_1
-xi4 code4 vdrv vdrv 0 sg13g2_inv_1
-xi5 code5 cb vdrv 0 sg13g2_inv_1
+vc cb 0 pulse({vdd} 0 {hold-lead} 40p 40p 1 2)
+xi0 code0 cb vdrv 0 sg13g2_inv_8
+xi1 code1 cb vdrv 0 sg13g2_inv_8
+xi2 code2 vdrv vdrv 0 sg13g2_inv_8
+xi3 code3 cb vdrv 0 sg13g2_inv_8
+xi4 code4 vdrv vdrv 0 sg13g2_inv_8
+xi5 code5 cb vdrv 0 sg13g2_inv_8
 xq0 quad0 vdrv vdrv 0 sg13g2_inv_1
 xq1 quad1 vdrv vdrv 0 sg13g2_inv_1
 
@@ -30,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lo_ip) v(out)
-let stop = 2*hold + per + per/2
+let stop = 2*hold + per/2
 tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 

@@ -5,10 +5,7 @@ DISTIP code sweep of quadrant 0 at 1.2 GHz, band 1
 .param freq=1.2e9 per={1/freq}
 .param bandbit0=1 bandbit1=0
 .param rampfrom=1
-.param hold=20n
-.param lead=440p
-.param target={3*per/8+130p}
-.csparam target={target}
+.param hold=40n
 .csparam per={per}
 .csparam hold={hold}
 .csparam supply={vdd}

@@ -5,10 +5,7 @@ DISTIP code sweep of quadrant 0 at 2.0 GHz, band 3
 .param freq=2.0e9 per={1/freq}
 .param bandbit0=1 bandbit1=1
 .param rampfrom=1
-.param hold=20n
-.param lead=440p
-.param target={3*per/8+130p}
-.csparam target={target}
+.param hold=40n
 .csparam per={per}
 .csparam hold={hold}
 .csparam supply={vdd}

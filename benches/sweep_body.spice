@@ -1,22 +1,18 @@
 * CODE COUNTER THROUGH KIT INVERTERS
-* Bit b of k = 0..63 toggles every 2^b steps of two LO cycles. The pins move
-* lead (the decoder delay, 350 to 525 ps at tt) before target, so the units
-* switch about 3T/8 plus the LO path delay after the lo_ip edge. There both
-* integrators steer the same way, so a unit that glitches to the other bus
-* while the row lines settle adds no charge, and moving one unit leaves an
-* offset of only u.T/(4.C_s), about 3 mV at 1.2 GHz.
-vc0 c0b 0 pulse({vdd} 0 {hold+target-lead+2*per} 40p 40p {2*per-40p} {4*per})
-vc1 c1b 0 pulse({vdd} 0 {hold+target-lead+4*per} 40p 40p {4*per-40p} {8*per})
-vc2 c2b 0 pulse({vdd} 0 {hold+target-lead+8*per} 40p 40p {8*per-40p} {16*per})
-vc3 c3b 0 pulse({vdd} 0 {hold+target-lead+16*per} 40p 40p {16*per-40p} {32*per})
-vc4 c4b 0 pulse({vdd} 0 {hold+target-lead+32*per} 40p 40p {32*per-40p} {64*per})
-vc5 c5b 0 pulse({vdd} 0 {hold+target-lead+64*per} 40p 40p {64*per-40p} {128*per})
-xi0 code0 c0b vdrv 0 sg13g2_inv_1
-xi1 code1 c1b vdrv 0 sg13g2_inv_1
-xi2 code2 c2b vdrv 0 sg13g2_inv_1
-xi3 code3 c3b vdrv 0 sg13g2_inv_1
-xi4 code4 c4b vdrv 0 sg13g2_inv_1
-xi5 code5 c5b vdrv 0 sg13g2_inv_1
+* Bit b of k = 0..63 toggles every 2^b steps of two LO cycles, so code k starts
+* to settle lead before the lo_ip edge at hold + 2k.per.
+vc0 c0b 0 pulse({vdd} 0 {hold-lead+2*per} 40p 40p {2*per-40p} {4*per})
+vc1 c1b 0 pulse({vdd} 0 {hold-lead+4*per} 40p 40p {4*per-40p} {8*per})
+vc2 c2b 0 pulse({vdd} 0 {hold-lead+8*per} 40p 40p {8*per-40p} {16*per})
+vc3 c3b 0 pulse({vdd} 0 {hold-lead+16*per} 40p 40p {16*per-40p} {32*per})
+vc4 c4b 0 pulse({vdd} 0 {hold-lead+32*per} 40p 40p {32*per-40p} {64*per})
+vc5 c5b 0 pulse({vdd} 0 {hold-lead+64*per} 40p 40p {64*per-40p} {128*per})
+xi0 code0 c0b vdrv 0 sg13g2_inv_8
+xi1 code1 c1b vdrv 0 sg13g2_inv_8
+xi2 code2 c2b vdrv 0 sg13g2_inv_8
+xi3 code3 c3b vdrv 0 sg13g2_inv_8
+xi4 code4 c4b vdrv 0 sg13g2_inv_8
+xi5 code5 c5b vdrv 0 sg13g2_inv_8
 
 * quadrant 0
 xq0 quad0 vdrv vdrv 0 sg13g2_inv_1
@@ -32,8 +28,8 @@ tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 
 * MEASURED CYCLES
-* Code k is set at hold + 2k.per + target. The measured cycle starts at the
-* next lo_ip edge, so its window never splits a pulse at the phases seen here.
+* Code k moves the units just after the lo_ip edge at hold + 2k.per, and the
+* cycle after that one is measured.
 echo "period $&per" > schedule.txt
 let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt

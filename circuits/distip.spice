@@ -5,7 +5,8 @@
 xbias iref band0 band1 vbn ibc vdd vss distip_bias
 
 * CODE TO UNIT STEERING
-xdecoder vdd vss code0 code1 code2 code3 code4 code5
+* vsteer is held at vdd, so the steering devices work as triode switches.
+xdecoder vdd vss vdd code0 code1 code2 code3 code4 code5
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15
 + sa16 sa17 sa18 sa19 sa20 sa21 sa22 sa23 sa24 sa25 sa26 sa27 sa28 sa29 sa30 sa31
 + sa32 sa33 sa34 sa35 sa36 sa37 sa38 sa39 sa40 sa41 sa42 sa43 sa44 sa45 sa46 sa47

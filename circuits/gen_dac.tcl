@@ -33,11 +33,5 @@ foreach node {busa busb tailna tailnb} {
     puts $out "xka$node $node vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u"
 }
 
-puts $out ""
-puts $out "* BUS WIRING"
-puts $out "* about 200 um of Metal2 along the 8 x 8 array and its risers"
-puts $out "xwbusa busa vss cparasitic c=20f"
-puts $out "xwbusb busb vss cparasitic c=20f"
-puts $out "xwvbn vbn vss cparasitic c=30f"
 puts $out ".ends distip_dac"
 close $out

@@ -38,6 +38,7 @@ proc require_file {path} {
 
 # Returns 1 when conducting devices connect node to rail.
 proc reaches {devices level node rail} {
+    set rails {vdd vss vsteer}
     set reached [list $node]
     for {set index 0} {$index < [llength $reached]} {incr index} {
         set node [lindex $reached $index]
@@ -53,7 +54,7 @@ proc reaches {devices level node rail} {
                 if {$far eq $rail} {
                     return 1
                 }
-                if {$far ni {vdd vss}} {
+                if {$far ni $rails} {
                     lappend reached $far
                 }
             }
@@ -140,13 +141,13 @@ test decoder-switches {every gate drives exactly one rail for every code} -body 
 
     set faults {}
     for {set code 0} {$code < 64} {incr code} {
-        set level [dict create vdd 1 vss 0]
+        set level [dict create vdd 1 vss 0 vsteer 1]
         for {set bit 0} {$bit < 6} {incr bit} {
             dict set level code$bit [expr {($code >> $bit) & 1}]
         }
         # the generator writes every gate after the gates that drive it
         dict for {output devices} $gates {
-            set high [reaches $devices $level $output vdd]
+            set high [expr {[reaches $devices $level $output vdd] || [reaches $devices $level $output vsteer]}]
             set low [reaches $devices $level $output vss]
             if {$high == $low} {
                 lappend faults "code $code: $output [expr {$high ? "fights" : "floats"}]"
@@ -163,11 +164,23 @@ test decoder-switches {every gate drives exactly one rail for every code} -body 
     set faults
 } -result {}
 
-test decoder-codes {units below the code are on bus A for all 64 codes} -body {
-    if {![regexp -line {^\.param supply=(\S+)$} [read_text $deck] -> supply]} {
-        error "no supply parameter in $deck"
+# Runs the deck with the steering supply at steer volts and returns the faults.
+proc check_codes {steer} {
+    set text [read_text $::deck]
+    if {![regexp -line {^\.param supply=(\S+)$} $text -> supply]} {
+        error "no supply parameter in $::deck"
     }
-    set rows [simulate $deck decoder_codes.txt]
+    if {![regsub -line {^\.param steer=\S+$} $text ".param steer=$steer" text]} {
+        error "no steer parameter in $::deck"
+    }
+    set folder [scratch_folder decoder_case]
+    try {
+        set copy [file join $folder [file tail $::deck]]
+        write_text $copy $text
+        set rows [simulate $copy decoder_codes.txt]
+    } finally {
+        file delete -force $folder
+    }
     set names [lindex $rows 0]
     set samples [lrange $rows 1 end]
     if {[llength $samples] != 65} {
@@ -181,7 +194,7 @@ test decoder-codes {units below the code are on bus A for all 64 codes} -body {
         if {[llength $values] != [llength $names]} {
             error "short row for code $code"
         }
-        if {abs([lindex $values 0] - ($code + 1) * $hold) > 1e-12} {
+        if {abs([lindex $values 0] - ($code + 1) * $::hold) > 1e-12} {
             error "sample of code $code at [lindex $values 0] s"
         }
         for {set unit 0} {$unit < 64} {incr unit} {
@@ -193,16 +206,24 @@ test decoder-codes {units below the code are on bus A for all 64 codes} -body {
             set level_a [lindex $values $column_a]
             set level_b [lindex $values $column_b]
             if {$unit < $code} {
-                set correct [expr {$level_a > 0.9 * $supply && $level_b < 0.1 * $supply}]
+                set correct [expr {$level_a > 0.9 * $steer && $level_b < 0.1 * $steer}]
             } else {
-                set correct [expr {$level_b > 0.9 * $supply && $level_a < 0.1 * $supply}]
+                set correct [expr {$level_b > 0.9 * $steer && $level_a < 0.1 * $steer}]
             }
             if {!$correct} {
                 lappend faults "code $code unit $unit: sa $level_a sb $level_b"
             }
         }
     }
-    set faults
+    return $faults
+}
+
+test decoder-codes {units below the code are on bus A for all 64 codes} -body {
+    check_codes 1.2
+} -result {}
+
+test decoder-codes-low-steer {the same with the steering supply at 0.7 V} -body {
+    check_codes 0.7
 } -result {}
 
 set failed $::tcltest::numTests(Failed)

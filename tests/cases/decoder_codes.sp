@@ -6,11 +6,13 @@
 .include distip_decoder.spice
 
 .param supply=1.2
+.param steer=1.2
 .option method=gear
 
 * SUPPLIES
 vdd vdd 0 {supply}
 vss vss 0 0
+vsteer vsteer 0 {steer}
 
 * CODE
 * code k starts at k*2 ns + 0.1 ns, so the 2 ns output grid falls at the end of every hold
@@ -22,7 +24,7 @@ vcode4 code4 0 pulse(0 {supply} 32.1n 40p 40p {32n - 40p} 64n)
 vcode5 code5 0 pulse(0 {supply} 64.1n 40p 40p {64n - 40p} 128n)
 
 * DECODER
-xdecoder vdd vss code0 code1 code2 code3 code4 code5
+xdecoder vdd vss vsteer code0 code1 code2 code3 code4 code5
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15
 + sa16 sa17 sa18 sa19 sa20 sa21 sa22 sa23

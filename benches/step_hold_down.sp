@@ -1,0 +1,45 @@
+DISTIP phase two cycles after a code step from 63 to 0 against the settled phase, 1.2 GHz, band 1
+.include circuits/distip.spice
+.include benches/lo_driver.spice
+
+.param freq=1.2e9 per={1/freq}
+.param bandbit0=1 bandbit1=0
+.param rampfrom=1
+.param hold=40n
+.csparam per={per}
+.csparam hold={hold}
+.csparam supply={vdd}
+.include benches/drive.spice
+
+* CODE 63, THEN 0
+vc cb 0 pulse(0 {vdd} {hold-lead} 40p 40p 1 2)
+xi0 code0 cb vdrv 0 sg13g2_inv_8
+xi1 code1 cb vdrv 0 sg13g2_inv_8
+xi2 code2 cb vdrv 0 sg13g2_inv_8
+xi3 code3 cb vdrv 0 sg13g2_inv_8
+xi4 code4 cb vdrv 0 sg13g2_inv_8
+xi5 code5 cb vdrv 0 sg13g2_inv_8
+xq0 quad0 vdrv vdrv 0 sg13g2_inv_1
+xq1 quad1 vdrv vdrv 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(lo_ip) v(out)
+let stop = 2*hold + per/2
+tran 10p $&stop
+wrdata waves.txt v(lo_ip) v(out)
+
+* SECOND CYCLE AFTER THE STEP, THEN SETTLED
+echo "period $&per" > schedule.txt
+let threshold = supply/2
+echo "threshold $&threshold" >> schedule.txt
+let start = hold + per
+let finish = start + per
+echo "window 1 $&start $&finish" >> schedule.txt
+let start = 2*hold - per
+let finish = start + per
+echo "window 2 $&start $&finish" >> schedule.txt
+.endc
+.end

@@ -23,3 +23,6 @@ The bow is then 2.2 degrees, and the largest step from a quadratic fit of
 codes 0, 32 and 64 is 1.54 degrees. These figures come from transient runs of
 the schematic core at tt, one code each, measured by the pulse centre of the
 differential summing voltage.
+
+The law of the complete core at held codes, with the comparator and the
+buffer, is taken apart in the note Static phase law at held codes.

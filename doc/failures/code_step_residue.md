@@ -1,0 +1,70 @@
+# Residue of a large code step
+
+The step benches hold one code until the core has settled, change the code
+and compare the pulse-centre phase of the second cycle after the change with
+the settled phase of the new code. The own row allows 0.14 degrees, a tenth of
+a code. With the core of commit ab2b6a4 no single instant for moving the units
+meets that for a 43-unit step, at any corner.
+
+## Run
+
+We took the core without the decoder (bias, DAC, both integrators, summer,
+comparator, buffer and the LO driver load, schematic) and drove the steering
+gates of units 0 to 42 from a pulse source with 30 ps edges, so that all 43
+units move from bus B to bus A at one known instant. Code 0 is held for 40
+periods, the units move, and the phase of the second cycle after the move is
+compared with the phase 40 periods later. The scratch deck was a plain
+ngspice run, not a bench of the sign-off.
+
+Phase error two cycles after the step, against the switch instant after the
+lo_ip edge at the source (degrees, schematic):
+
+| Instant (ps) | 1.2 GHz tt | 1.2 GHz ss | 1.2 GHz ff | 1.0 GHz tt | 2.0 GHz tt |
+|---|---|---|---|---|---|
+| 0 | +8.59 | | | | |
+| 10 | | | | | +8.80 |
+| 40 | | | +2.42 | | |
+| 60 | +7.12 | | | | +7.94 |
+| 80 | | | −2.16 | | |
+| 90 | | | | −0.02 | |
+| 100 | +3.28 | | | | |
+| 110 | | | | | +9.62 |
+| 120 | | +6.54 | −13.77 | | |
+| 130 | −2.91 | | | | |
+| 140 | | | | −0.57 | |
+| 160 | | +3.14 | −21.13 | | no pulse |
+| 164 | −11.15 | | | | |
+| 200 | | −3.03 | | | |
+| 240 | −20.80 | −8.91 | | | |
+| 280 | −23.72 | | | | |
+
+At 1.2 GHz the error crosses zero 116 ps after the edge at tt, 180 ps at ss
+and 61 ps at ff, with a slope of 0.21, 0.15 and 0.11 degrees per ps. The
+B integrator switches 136, 210 and 99 ps after the edge, so the best instant
+follows the LO path, about 20 to 40 ps ahead of it. At 1.0 GHz, band 0 the
+error is small and flat around 90 ps. At 2.0 GHz, band 3 we found no zero
+between 10 and 110 ps, and a move at 160 ps lost an output pulse.
+
+## Cause
+
+Moving a unit away from the instant where the old and the new summing waves
+cross leaves an offset on the summing nodes, which decays with R.C_s (about
+7 ns). An offset alone would move the rising and the falling crossing by equal
+and opposite amounts and leave the pulse centre in place. The comparator's
+first stage, however, is AC-coupled with a low band edge of 140 to 260 MHz
+(see the comparator note), so it forgets the offset within about a nanosecond.
+The two edges of the measured cycle then see different offsets, and the pulse
+centre moves by about 0.2 degrees per ps of timing error for 43 units, or
+0.005 degrees per unit and ps.
+
+## Consequence
+
+- The 0 to 43 step needs its units moved within about 0.7 ps of the best
+  instant, which itself moves by 120 ps between ff and ss. No decoder with one
+  pin timing can do that, and a retimer on the LO would have to track the
+  integrator switching to about 1 ps. The 63 to 0 step is harder still.
+- A sweep moves one unit a step, so a timing error of 25 ps costs about
+  0.12 degrees, and a row-boundary glitch of 7 units for 4 ps as much.
+- Meeting the row needs the core to turn a summing offset into duty only, for
+  example a comparator input whose memory is long against R.C_s, or a smaller
+  step. Both are changes to the phase-law blocks and are not made here.
