@@ -79,13 +79,6 @@ at code 32 is also what the rotation testbench reads at code 32.
 A first-order estimate puts the bow from the leak of the summing nodes
 themselves (R.C_s about 7 ns) at about 0.3 degree at code 32.
 
-![Phase of out at held codes](phase_law_static_out.svg)
-
-![Phase of sp - sn at held codes](phase_law_static_sum.svg)
-
-Both figures come from the scratch held-code runs named in their legends,
-schematic, tt, 1.2 GHz, band 1.
-
 ## What each change moved
 
 Each run is the scratch core at tt, 1.2 GHz, band 1, with the changes listed
