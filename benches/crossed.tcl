@@ -23,6 +23,7 @@ set corners {
 set benches {
     dac_units {benches/dac_units.sp {}}
     cmfb      {benches/cmfb.sp {}}
+    headroom  {benches/headroom.sp {}}
     supply    {benches/supply.sp {}}
     rotate    {benches/rotate.sp measure/rotate.tcl}
     startup   {benches/startup.sp measure/startup.tcl}
@@ -92,7 +93,7 @@ foreach name [lrange $argv 1 end] {
         set status 1
         continue
     }
-    set figures [exec grep -E {^[A-Za-z_0-9]+ = } $log]
+    set figures [join [regexp -all -inline -line {^[A-Za-z_0-9]+ = \S+$} [read [set channel [open $log]]][close $channel]] \n]
     if {$post ne ""} {
         if {[catch {exec [info nameofexecutable] [file join $root $post] $folder} output]} {
             puts "$bench $name: $post failed: $output"
