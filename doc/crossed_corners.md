@@ -1,0 +1,53 @@
+# Crossed corners
+
+The locked corners tie slow devices to a low supply, cold and worst-case
+passives, and fast devices to a high supply, heat and best-case passives. The
+ranges of the specification also allow the crossings below, so we ran the
+shortest bench of each block once at each of them, outside CI, with
+`tclsh benches/crossed.tcl BENCH CORNER ...`. The script writes a deck with the
+kit's corner sections, temperature and supply, includes every block from
+circuits/ (the DAC as its schematic, not the drawn array), and runs the bench's
+own measurement. The runs were made on commit a3910e8 plus the runner fix that
+followed it.
+
+| Corner | MOS | Resistors, capacitors | Temperature | Supply |
+|---|---|---|---|---|
+| ff_low | ff | bcs | 85 C | 1.08 V |
+| tt_rc_wcs | tt | wcs | 27 C | 1.20 V |
+| tt_rc_bcs | tt | bcs | 27 C | 1.20 V |
+| ss_rc_bcs | ss | bcs | -40 C | 1.08 V |
+| ff_rc_wcs | ff | wcs | 85 C | 1.32 V |
+
+Slow devices, cold and 1.08 V with worst-case passives is the locked ss corner,
+which every CI run covers.
+
+## Results (schematic)
+
+| Bench, figure | Limit | ff_low | tt_rc_wcs | tt_rc_bcs | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|---|---|
+| dac_units, mean unit current (uA) | | 3.83 | 3.64 | 3.69 | 3.50 | 3.78 |
+| cmfb, phase margin (deg) | at least 45 | 116.7 | 102.2 | 108.6 | 103.3 | 108.5 |
+| cmfb, common-mode error (mV) | at most 50 | 25.7 | 25.3 | 27.4 | 26.2 | 23.3 |
+| headroom band 3, pair margin (mV) | at least 85 | 21.2 | 82.4 | 88.4 | 153.5 | 26.4 |
+| headroom band 3, load margin (mV) | at least 85 | 57.1 | 131.1 | 124.4 | 188.6 | 71.1 |
+| headroom band 3, unit margin (mV) | at least 50 | 215.6 | 289.9 | 288.3 | 152.6 | 431.7 |
+| supply, code 43 (mA) | 1.7 at tt | 1.20 | 1.26 | 1.24 | 1.10 | 1.42 |
+| duty_2g0, code 0 held (%) | 47 to 53 | 50.07 | 49.67 | 49.60 | 51.42 | 49.99 |
+| duty_2g0, code 43 held (%) | 47 to 53 | 50.06 | 49.60 | 49.67 | 52.63 | 49.86 |
+
+## What failed
+
+- The headroom of the switching pair is the one row missed at a crossing that
+  the locked corners do not already miss. Fast devices at 85 C leave 21 mV at
+  1.08 V (ff_low) and 26 mV with worst-case passives (ff_rc_wcs), against
+  32 mV at the locked ff corner. tt with worst-case passives leaves 82 mV,
+  just under the 85 mV row. The cause is the one of the headroom rows: the
+  common-mode window is too narrow at fast corners for the swing of the summing
+  nodes. The case is listed in signoff/pending as headroom_crossed.
+- Every other block kept working: the CMFB loop stays stable with its operating
+  point within 28 mV, the bias and the DAC give their unit current, the
+  supply current stays under 1.5 mA, and the output toggles at 2.0 GHz with a
+  duty cycle within 47 to 53 % at both held codes. The duty at ss_rc_bcs
+  (52.6 % at code 43) is closer to the limit than at the other crossings, and
+  the locked ss corner, with worst-case passives, misses it (see the pending
+  list).
