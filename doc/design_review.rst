@@ -73,7 +73,9 @@ First review
      - serious
      - The array gets a configuration of kind analog with its own locked
        limits before it is drawn.
-     - pending until the array is drawn
+     - signoff run of the array's configuration: DRC and LVS clean,
+       unit_spread 1.75 to 2.17 % over 12 samples at tt (extracted with
+       wire resistance, commit a94d738)
    * - R9. The HD3 margin ignored the local step around 60 degrees.
      - moderate
      - The step budget applies in full around code 43, and the model takes
@@ -125,4 +127,54 @@ Second review
      - serious
      - The array netlist used for extracted benches must carry the
        resistance of the vss mesh and the two buses.
-     - pending until the array is drawn
+     - unit_spread runs on the array extracted with wire resistance (9565
+       resistors). The transient benches of the models configuration use
+       the capacitance-only extraction, to keep CI within its time.
+
+Findings of later runs
+----------------------
+
+These came from runs of the built circuit rather than from a review of the
+plan. Each has a design failure note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1. The fix of R1 assumes that a summing offset moves only the duty.
+       The comparator's first stage is AC-coupled with a low band edge of
+       140 to 260 MHz, so it forgets an offset within about 1 ns and the
+       pulse centre moves by 0.005 degrees per unit and ps of switch timing
+       error. A 43-unit step then needs its units moved within 0.7 ps of
+       the equal-ramp instant.
+     - serious
+     - None yet. A comparator input whose memory is long against R.C_s, or
+       a smaller largest step, is needed (note on the residue of a large
+       code step).
+     - step_hold and step_hold_down, both pending
+   * - L2. The drawn array puts about 105 fF on each bus against the 20 fF
+       estimate, and the steps grow from 1.75 to 1.88 degrees (schematic
+       array) to 2.05 to 2.16 at 1.2 GHz.
+     - serious
+     - None yet. Saturated steering cascodes halve the bus capacitance but
+       need a steering rail that holds the unit drains at 0.17 to 0.2 V over
+       corners (note on the static phase law).
+     - step_1g2, step_1g0, step_2g0, all pending
+   * - L3. At ff the switching pair keeps 32 to 40 mV and the loads 55 to
+       65 mV above saturation at the DC point, against half the summing
+       swing (85 mV), and 21 mV with fast devices at 85 C and 1.08 V.
+     - serious
+     - None yet.
+     - headroom_pair and headroom_load, pending; crossed-corner note
+   * - L4. Measurement windows tied to the lo_ip edge split the pulses at ff,
+       where the output sits near 0 degrees.
+     - moderate
+     - Each window of the sweeps and step benches starts a quarter period
+       after the first summing crossing past the middle of its cycle, so the
+       pulse read comes from crossings of one code.
+     - sweep_1g2 at ff gives a value; tcltest cases measure-1.7 to 1.9 and
+       sweep-1.6 and 1.7

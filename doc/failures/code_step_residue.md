@@ -68,3 +68,14 @@ centre moves by about 0.2 degrees per ps of timing error for 43 units, or
 - Meeting the row needs the core to turn a summing offset into duty only, for
   example a comparator input whose memory is long against R.C_s, or a smaller
   step. Both are changes to the phase-law blocks and are not made here.
+
+## Dropped pulse after a 63 to 0 step
+
+With the drawn array, step_hold_down at tt (single run after commit a3910e8,
+windows from the summing crossings) found no output pulse in the second cycle
+after the step. The output rose at 40.14 ns, fell at 40.57 ns and stayed low
+until 41.60 ns, 1.03 ns against a period of 0.83 ns, so one pulse was
+dropped rather than moved. A 63 to 0 step moves the phase back by almost a
+quarter period, and the offset it leaves while the units move is larger than
+the swing the first stage of the comparator sees. The cause is the one above,
+and the row stays open with it.

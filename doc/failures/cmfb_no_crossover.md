@@ -1,0 +1,12 @@
+# CMFB bench void when the loop has no crossover
+
+The planted fault that swaps the inputs of the CMFB amplifier must fail the
+common-mode operating point row of the cmfb bench. The first try voided the
+whole run instead (`signoff sim` of cmfb at tt on a patched copy, commit
+a3910e8): the loop gain was -17 dB at 1 MHz, so the measure of the crossover
+found nothing and the phase margin line that rests on it failed.
+
+Fix: the bench measures the gain at 1 MHz first and looks for a crossover only
+when that gain is above 0 dB, and says so otherwise. With the fault the run
+then prints a common-mode error of 154 mV against the 50 mV row and the fault
+is caught. The clean run is unchanged (104.7 degrees and 26.0 mV at tt).
