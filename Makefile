@@ -41,11 +41,13 @@ clean:
 .PHONY: layout layout-picture
 
 # Magic stays at its prompt after a script error, so stdin is closed and the GDS checked.
+# Its log goes to build/layout/magic.log and is shown when the GDS is missing.
 layout:
+	mkdir -p build/layout
 	rm -f build/layout/distip_dac.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  layout/distip_dac.tcl < /dev/null
-	test -s build/layout/distip_dac.gds
+	  layout/distip_dac.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	test -s build/layout/distip_dac.gds || { tail -40 build/layout/magic.log; exit 1; }
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py

@@ -19,7 +19,7 @@ buffer drives the PA LO driver.
 ```
  lo_ip lo_in lo_qp lo_qn -> LO select (quad) -> integrator B (first phase) -+
                                             +-> integrator A (second phase) -+-> sp/sn -> summing core -> comparator -> buffer -> out
- code[5:0] -> decoder -> DAC: 64 units, unit j on bus A when j < code      |   (MIM, PMOS loads, CMFB)
+ code[5:0] -> decoder (thermometer rows and columns, four stages) -> DAC: 64 units, drawn 8 x 8, unit j on bus A when j < code
  iref, band[1:0] -> bias (cascoded mirrors, band legs of 12, 15, 19, 24 units)
 ```
 
@@ -37,42 +37,27 @@ buffer drives the PA LO driver.
 
 ## Results
 
-The figures below come from the whole `signoff run` of commit 4408980, with
-every block simulated from its SPICE schematic (no layout is drawn yet) and
-the real-number model not yet built. Rows not met stand in signoff/pending.
-
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| Largest step, 1.2 GHz, band 1 | 1.9 deg | 2.20 | 11.2 | no value | schematic, sweep_1g2 |
-| Largest step, 1.0 GHz, band 0 | 2.1 deg | 2.18 | | | schematic, sweep_1g0 |
-| Largest step, 2.0 GHz, band 3 | 2.1 deg | 7.40 | | | schematic, sweep_2g0 |
-| Duty cycle, 2.0 GHz, codes 0 and 43 | 47 to 53 % | | 52.7, 55.8 | | schematic, duty_2g0 |
-| Supply current, 1.2 GHz, code 43 | 1.7 mA | 1.30 | | | schematic, supply |
-| Rotation error, k = 0 and 32 of each quadrant | 6 deg | 3.27 | 3.25 | 6.89 | schematic, rotate |
-| CMFB phase margin | 45 deg | 104.8 | 97.6 | 115.4 | schematic, cmfb |
-| CMFB common-mode error | 50 mV | 26.0 | 24.4 | 25.9 | schematic, cmfb |
-| Start-up settling | 100 ns | 47.1 | 55.7 | 39.5 | schematic, startup |
-| Step and hold, 0 to 43 | 0.14 deg | 34.4 | 66.9 | 31.8 | schematic, step_hold |
-| Largest step with mismatch | 2.1 deg | not built | | | model |
-| HD3 reduction | 30 dB | not built | | | model |
-| Model against transistors | 0.7 deg | not built | | | model |
-
-The rotation at tt (the main function at the typical corner), the supply
-current, the CMFB rows and the start-up are met. The open causes are written up in the
-design failure notes and in the design review.
+RESULTS_TABLE
 
 ## Set-up
 
 ```
-rsync -rl --exclude pending ../shared/lock/ .
+make
 make test
 ```
 
 `make` runs the main job, the code sweep at 1.2 GHz at the typical corner,
-and prints phase and step for every code. `make test` runs the tcltest cases
-and `signoff run` on every configuration in signoff/.
+and prints phase and step for every code. `make test` runs the tcltest cases,
+draws the DAC unit array with Magic (`make layout`) and runs `signoff run` on
+every configuration in signoff/: signoff/distip.toml judges the whole
+interpolator (kind models, with the drawn array extracted) and
+signoff/distip_dac.toml the array alone (kind analog: DRC, LVS, extraction and
+its unit-current spread). `tclsh benches/crossed.tcl BENCH CORNER` runs a bench
+outside the locked corners.
 
 The sign-off command `signoff` is a required tool, installed with the machine
-image together with ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only
-a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then
-the open items stand in signoff/pending, which CI prints on every run.
+image together with ngspice 45, Magic and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+off. Until then the open items stand in signoff/pending, which CI prints on
+every run. The limits files under signoff/ are copies of the locked limits and
+are never edited here.
