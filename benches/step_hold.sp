@@ -26,36 +26,21 @@ xq1 quad1 vdrv vdrv 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lo_ip) v(out) v(xdut.sp) v(xdut.sn)
+save v(lo_ip) v(out)
 let stop = 2*hold + per
 tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
-let difference = v(xdut.sp) - v(xdut.sn)
 
 * SECOND CYCLE AFTER THE STEP, THEN SETTLED
-* Each window starts a quarter period after the first summing crossing past
-* the middle of its cycle, as in the sweeps, so the pulse read comes from
-* crossings of one code whatever the output delay.
+* Windows open an eighth of a period before the lo_ip edge, as in the sweeps.
 echo "period $&per" > schedule.txt
 let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
-let label = 1
-while label < 3
-  if label = 1
-    let after = hold + per/2
-  else
-    let after = 2*hold - 3*per/2
-  end
-  let crossing = 0
-  meas tran crossing when difference=0 cross=1 td=$&after
-  if crossing > after
-    let start = crossing + per/4
-    let finish = start + per
-    echo "window $&label $&start $&finish" >> schedule.txt
-  else
-    echo "window $&label" >> schedule.txt
-  end
-  let label = label + 1
-end
+let start = hold + per - per/8
+let finish = start + per
+echo "window 1 $&start $&finish" >> schedule.txt
+let start = 2*hold - per - per/8
+let finish = start + per
+echo "window 2 $&start $&finish" >> schedule.txt
 .endc
 .end

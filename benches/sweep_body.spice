@@ -22,33 +22,25 @@ xq1 quad1 vdrv vdrv 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lo_ip) v(out) v(xdut.sp) v(xdut.sn)
+save v(lo_ip) v(out)
 let stop = hold + 129*per + per/4
 tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
-let difference = v(xdut.sp) - v(xdut.sn)
 
 * MEASURED CYCLES
-* Code k moves the units just after the lo_ip edge at hold + 2k.per. The
-* window starts a quarter period after the first summing crossing past the
-* middle of that cycle, so whatever the output delay at a corner, the pulse
-* read comes from crossings of code k alone. A crossing that is not found
-* leaves a window line without times, which the measurement rejects.
+* Code k moves the units just after the lo_ip edge at hold + 2k.per, and the
+* cycle after that one is measured. Its window opens an eighth of a period
+* before the lo_ip edge, because the output pulse of a code is centred from
+* about -20 degrees (ff) to 290 degrees (2.0 GHz, tt) after that edge, and
+* a window that opened on the edge would split the pulses of ff.
 echo "period $&per" > schedule.txt
 let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
 let k = 0
 while k < 64
-  let after = hold + (2*k + 0.5)*per
-  let crossing = 0
-  meas tran crossing when difference=0 cross=1 td=$&after
-  if crossing > after
-    let start = crossing + per/4
-    let finish = start + per
-    echo "window $&k $&start $&finish" >> schedule.txt
-  else
-    echo "window $&k" >> schedule.txt
-  end
+  let start = hold + (2*k+1)*per - per/8
+  let finish = start + per
+  echo "window $&k $&start $&finish" >> schedule.txt
   let k = k + 1
 end
 .endc

@@ -173,8 +173,8 @@ plan. Each has a design failure note.
    * - L4. Measurement windows tied to the lo_ip edge split the pulses at ff,
        where the output sits near 0 degrees.
      - moderate
-     - Each window of the sweeps and step benches starts a quarter period
-       after the first summing crossing past the middle of its cycle, so the
-       pulse read comes from crossings of one code.
+     - Each window of the sweeps and step benches opens an eighth of a
+       period before its lo_ip edge, which keeps every output pulse seen
+       (-17 to 287 degrees) at least 28 degrees from the window ends.
      - sweep_1g2 at ff gives a value; tcltest cases measure-1.7 to 1.9 and
        sweep-1.6 and 1.7

@@ -13,14 +13,22 @@ held no centre. A window tied to the lo_ip edge cannot hold at every corner,
 because the delay of the comparator and the buffer moves the output by a
 large part of a period between ss and ff.
 
-Fix: the sweeps and the step benches save the summing voltage sp - sn and start
-each window a quarter period after its first zero crossing past the middle of
-the cycle that follows the code change. The summing crossings do not depend on
-the output delay, and the out pulse whose centre falls in that window comes
-from two crossings of the new code for any output delay up to half a period.
-A crossing that is not found leaves a window line without times, which the
-measurement rejects. sweep_1g2 at ff then gave a largest step of 2.16 degrees
-(`signoff sim` at ff, commit a3910e8 with the new windows, extracted array).
-The measurement itself already read any phase from 0 to 360 degrees; tcltest
-cases with pulses centred just before and after a window start, and sweeps
-through 0 degrees in both directions, now cover that.
+First fix, withdrawn: the sweeps and the step benches started each window a
+quarter period after the first zero crossing of sp - sn past the middle of
+the cycle after the code change. sweep_1g2 at ff then gave 2.16 degrees, but
+the CI run of commit d07a0a5 stopped at tt, code 11: there the output edges
+follow the summing crossings by about half a period, so the pulse centre sat
+within a picosecond of the window start. A rule tied to the summing crossings
+needs the output delay, which varies from corner to corner as much as the rule
+tied to the lo_ip edge does.
+
+Fix: each window opens an eighth of a period before the lo_ip edge of its
+cycle. Over the runs of commit a3910e8 and d07a0a5 the output pulse of a
+code was centred from -17 degrees (code 0, ff) to 287 degrees (code 63,
+2.0 GHz, tt) after that edge, so every corner and band keeps at least 28
+degrees from either end of the window, and at tt and ss the pulse read is
+the one read before. A design change that moves the output delay by more than
+that must move this offset too. The measurement itself already read any phase
+from 0 to 360 degrees; tcltest cases with pulses centred just before and
+after a window start, and sweeps through 0 degrees in both directions, now
+cover that.
