@@ -23,10 +23,11 @@ First review
        by about 5 codes (largest step 2.7 degrees).
      - serious
      - The phase is the centre of the out pulse. Sweeps hold code 0 for
-       20 ns (about 7 R.C_s) and measure the second cycle after each change.
-       The units switch about 3T/8 after the lo_ip edge (see the note on
-       decoder glitches), where moving one unit leaves only u.T/(4.C_s) of
-       offset. Duty is taken at held codes.
+       40 ns and measure the second cycle after each change. The units move
+       20 to 30 ps from the instant where the old and new summing waves
+       cross, with one pin timing for every corner (note on the decoder and
+       code-change timing). Duty is taken at held codes. Finding L1 below
+       shows that the pulse centre still moves with the offset.
      - sweep_1g2, sweep_1g0, sweep_2g0 (pulse-centre windows), the
        step_hold row, tcltest cases of the pulse centre (measure-*)
    * - R2. An empty bus at code 0 and a slow bus at one unit give a 4-code

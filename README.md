@@ -37,7 +37,44 @@ buffer drives the PA LO driver.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI runs of commits d07a0a5 and 02b00c2
+(`.ci/run` in a fresh clone). The DAC unit array is drawn and extracted
+(capacitance) in every bench of the whole interpolator, and with wire
+resistance in the array's own row. Every other block is simulated from its
+SPICE schematic, and the real-number model is not built yet. Rows not met
+stand in signoff/pending with their causes.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Largest step, 1.2 GHz, band 1 | 1.9 deg | SW_TT | SW_SS | SW_FF | extracted array, sweep_1g2 |
+| Largest step, 1.0 GHz, band 0 | 2.1 deg | SW_1G0 | | | extracted array, sweep_1g0 |
+| Largest step, 2.0 GHz, band 3 | 2.1 deg | SW_2G0 | | | extracted array, sweep_2g0 |
+| Duty cycle, 2.0 GHz, codes 0 and 43 held | 47 to 53 % | | 52.7, 55.0 | | extracted array, duty_2g0 |
+| Supply current, 1.2 GHz, code 43 | 1.7 mA | 1.25 | | | extracted array, supply |
+| Rotation error, k = 0 and 32 of each quadrant | 6 deg | 4.29 | 5.08 | 7.70 | extracted array, rotate |
+| CMFB phase margin | 45 deg | 104.7 | 97.5 | 115.3 | extracted array, cmfb |
+| CMFB common-mode error | 50 mV | 26.0 | 24.4 | 25.9 | extracted array, cmfb |
+| Common-mode step, settling to 5 mV | 16.7 ns | 1.7 | 0.8 | 1.7 | extracted array, cmfb_step |
+| Common-mode step, lasting shift | 50 mV | -34.0 | -32.3 | -34.1 | extracted array, cmfb_step |
+| Start-up settling | 100 ns | 49.6 | 58.2 | 40.3 | extracted array, startup |
+| Step and hold, 0 to 43 | 0.14 deg | SH_TT | SH_SS | SH_FF | extracted array, step_hold |
+| Step and hold, 63 to 0 | 0.14 deg | SD_TT | SD_SS | SD_FF | extracted array, step_hold_down |
+| Headroom of the switching pair, bands 0 and 3 | 85 mV | | 154.8, 147.8 | 40.2, 31.7 | extracted array, headroom |
+| Headroom of the PMOS loads, bands 0 and 3 | 85 mV | | 191.9, 195.4 | 54.9, 65.1 | extracted array, headroom |
+| Headroom of the unit sources, bands 0 and 3 | 50 mV | | 240.3, 160.5 | 531.6, 427.9 | extracted array, headroom |
+| Unit-current spread, 12 samples | 3 % | 1.75 to 2.17 | | | extracted array with wire resistance, dac_units |
+| Largest step with mismatch | 2.1 deg | not built | | | model |
+| HD3 reduction | 30 dB | not built | | | model |
+| Model against transistors | 0.7 deg | not built | | | model |
+
+The array passes its own sign-off (DRC, LVS, extraction, unit spread and the
+planted layout fault). Of the interpolator's rows, the supply current, the
+rotation at tt, the CMFB rows, the common-mode step and the start-up are met.
+The largest steps grew when the drawn array replaced the schematic one (1.75
+to 1.88 degrees at 1.2 GHz with the schematic array), the step rows are held
+back by the AC-coupled comparator, and the pair has too little headroom at
+ff. The design failure notes in doc/failures/ give the causes, and
+doc/crossed_corners.md the runs outside the locked corners.
 
 ## Set-up
 

@@ -1,30 +1,38 @@
 # CPU time of the benches
 
-Each bench is one ngspice run on one thread. The times below come from the
-whole `signoff run signoff/distip.toml` of commit 4408980 on the schematic
-(every block as transistors), taken from the time stamps of each run's deck
+Each bench is one ngspice run on one thread. The times below come from the CI
+run of commit d07a0a5 in a fresh clone (`.ci/run`, both configurations, the
+DAC array drawn and extracted), taken from the time stamps of each run's deck
 and log, with up to eight runs sharing eight cores. They include the
 operating point and the post script.
 
 | Bench | tt (s) | ss (s) | ff (s) | Budget |
 |---|---|---|---|---|
-| sweep_1g2 | 1094 | 1086 | 1143 | 900 s a sweep |
-| sweep_1g0 | 1205 | | | 900 s a sweep |
-| sweep_2g0 | 841 | | | 900 s a sweep |
-| rotate | 721 | 695 | 715 | |
-| startup | 1052 | 1022 | 1060 | |
-| step_hold | 411 | 404 | 422 | |
-| duty_2g0 | | 392 | | |
-| supply | 323 | | | |
-| cmfb | 16 | 22 | 13 | |
+| sweep_1g2 | 919 | 831 | 906 | 900 s a sweep |
+| sweep_1g0 | 971 | | | 900 s a sweep |
+| sweep_2g0 | 759 | | | 900 s a sweep |
+| rotate | 516 | 467 | 504 | |
+| startup | 684 | 604 | 717 | |
+| step_hold | 482 | 432 | 465 | |
+| step_hold_down | 513 | 445 | 504 | |
+| cmfb_step | 256 | 238 | 256 | |
+| duty_2g0 | | 514 | | |
+| supply | 234 | | | |
+| cmfb | 12 | 14 | 8 | |
+| headroom, bands 0 and 3 | | 8, 12 | 6, 5 | |
 
-The whole run took 192 CPU minutes and 34.7 minutes of wall time on eight
-cores, against a budget of 200 CPU minutes. The 1.0 and 1.2 GHz sweeps are
-20 to 35 % over their 15-minute budget, and the whole run would take about
-100 minutes on two cores. About 60 % of the devices are the decoder, which is
-static between code changes but is still evaluated at every time step.
+The runs add up to 205 CPU minutes. The spec check of signoff/distip.toml
+took 29 minutes of wall time and the whole CI run 33 minutes, against the
+aim of 45. The array's own configuration (DRC, LVS, extraction with wire
+resistance, 12 mismatch samples of dac_units and the layout fault) takes
+about 1.5 minutes.
 
-The first decks used a print step of 2 ps, which ngspice also takes as the
-largest time step, and a reltol of 1e-4. A sweep then took over 25 minutes.
-The benches now use a 10 ps print step and the default reltol, with Gear
-integration kept.
+Runs that share the machine take longer than one run alone: the sweeps of
+the decoder's design runs, two at a time, took 320 to 420 s. Against the whole
+run of commit 4408980 (sweep_1g2 at 1094, 1086 and 1143 s) the sweeps are 16
+to 23 % faster; the decoder now has 574 transistors against 604, and we have
+not separated what else changed the step count.
+
+Not run in CI: law_1g2, the held-code law (no row uses it; about 9.5 minutes
+a corner on one core with `signoff sim`), and the crossed corners (see the
+crossed-corner note).
