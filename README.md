@@ -46,9 +46,9 @@ stand in signoff/pending with their causes.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Largest step, 1.2 GHz, band 1 | 1.9 deg | SW_TT | SW_SS | SW_FF | extracted array, sweep_1g2 |
-| Largest step, 1.0 GHz, band 0 | 2.1 deg | SW_1G0 | | | extracted array, sweep_1g0 |
-| Largest step, 2.0 GHz, band 3 | 2.1 deg | SW_2G0 | | | extracted array, sweep_2g0 |
+| Largest step, 1.2 GHz, band 1 | 1.9 deg | 2.05 | 2.14 | 2.11 | extracted array, sweep_1g2 |
+| Largest step, 1.0 GHz, band 0 | 2.1 deg | 2.15 | | | extracted array, sweep_1g0 |
+| Largest step, 2.0 GHz, band 3 | 2.1 deg | 2.81 | | | extracted array, sweep_2g0 |
 | Duty cycle, 2.0 GHz, codes 0 and 43 held | 47 to 53 % | | 52.7, 55.0 | | extracted array, duty_2g0 |
 | Supply current, 1.2 GHz, code 43 | 1.7 mA | 1.25 | | | extracted array, supply |
 | Rotation error, k = 0 and 32 of each quadrant | 6 deg | 4.29 | 5.08 | 7.70 | extracted array, rotate |
@@ -57,8 +57,8 @@ stand in signoff/pending with their causes.
 | Common-mode step, settling to 5 mV | 16.7 ns | 1.7 | 0.8 | 1.7 | extracted array, cmfb_step |
 | Common-mode step, lasting shift | 50 mV | -34.0 | -32.3 | -34.1 | extracted array, cmfb_step |
 | Start-up settling | 100 ns | 49.6 | 58.2 | 40.3 | extracted array, startup |
-| Step and hold, 0 to 43 | 0.14 deg | SH_TT | SH_SS | SH_FF | extracted array, step_hold |
-| Step and hold, 63 to 0 | 0.14 deg | SD_TT | SD_SS | SD_FF | extracted array, step_hold_down |
+| Step and hold, 0 to 43 | 0.14 deg | 2.34 | 2.07 | 3.76 | extracted array, step_hold |
+| Step and hold, 63 to 0 | 0.14 deg | pulse dropped | pulse dropped | 26.2 | extracted array, step_hold_down |
 | Headroom of the switching pair, bands 0 and 3 | 85 mV | | 154.8, 147.8 | 40.2, 31.7 | extracted array, headroom |
 | Headroom of the PMOS loads, bands 0 and 3 | 85 mV | | 191.9, 195.4 | 54.9, 65.1 | extracted array, headroom |
 | Headroom of the unit sources, bands 0 and 3 | 50 mV | | 240.3, 160.5 | 531.6, 427.9 | extracted array, headroom |
