@@ -36,6 +36,13 @@ proc stack {x y from to} {
     }
 }
 
+# metal1 rail to a metal3 track
+proc riser {x y} {
+    rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    rect metal2 [expr {$x-0.1}] [expr {$y-0.375}] [expr {$x+0.1}] [expr {$y+0.375}]
+    rect via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+
 proc round_up {value} {
     return [expr {ceil($value*100.0 - 1e-6)/100.0}]
 }
@@ -288,9 +295,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set x [track_x $column 0]
         set y [expr {$y0+$rail_top+0.3}]
         rect metal1 [expr {$x-0.15}] [expr {$y0+$rail_top-0.05}] [expr {$x+0.15}] [expr {$y+0.15}]
-        rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-        rect metal2 [expr {$x-0.1}] [expr {$y-0.375}] [expr {$x+0.1}] [expr {$y+0.375}]
-        rect via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+        riser $x $y
     }
 }
 for {set column 0} {$column < $columns} {incr column} {
@@ -317,9 +322,7 @@ for {set row 0} {$row < $rows} {incr row} {
     rect metal1 $left [expr {$y-0.105}] $right [expr {$y+0.105}]
     for {set column [expr {max($first, 1)}]} {$column <= min($last + 1, $columns - 1)} {incr column} {
         set x [track_x $column 1]
-        rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-        rect metal2 [expr {$x-0.1}] [expr {$y-0.375}] [expr {$x+0.1}] [expr {$y+0.375}]
-        rect via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+        riser $x $y
     }
 }
 for {set column 1} {$column < $columns} {incr column} {
