@@ -132,6 +132,57 @@ Second review
        resistors). The transient benches of the models configuration use
        the capacitance-only extraction, to keep CI within its time.
 
+Review of a DC-coupled comparator input
+---------------------------------------
+
+Finding L1 asked for a comparator input with a long memory. The plan put
+forward was an NMOS pair on sp and sn with a 40 uA tail from ibc and PMOS
+diode loads with half-size cross-coupling, feeding the present difference
+stage. A fresh reviewer worked it through scratch runs of the schematic. We
+did not build it, and a scratch run with an ideal DC-coupled comparator gave
+−3.38 degrees on step_hold at tt (note on the residue of a large code step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1. No pair width keeps the tail saturated at ss (common mode
+       0.744 V) and the pair saturated at ff (1.092 V); a 4u pair leaves
+       the tail at 0.133 V against a Vdsat of 0.154 V.
+     - serious
+     - None at L 0.13 um and 40 uA. Not built.
+     - scratch runs of the review
+   * - C2. DC gain 1.8 to 3.9 and a −3 dB corner of 0.82 to 1.42 GHz at ss
+       (112 to 194 ps against 30 ps); delay moves up to 1.01 ps a code.
+     - serious
+     - None within the 0.25 mA share. Not built.
+     - scratch runs of the review
+   * - C3. At ss, 2.0 GHz, code 0 the output duty is 27.7 % with an 8u pair
+       and out stops toggling with 2u and 4u pairs.
+     - serious
+     - Not built.
+     - scratch runs of the review
+   * - C4. Pair offset reaches the duty directly, about 2 % per mV at tt,
+       2.0 GHz, against an input sigma of about 6.7 mV.
+     - serious
+     - Not built. The AC couplings keep the offset out.
+     - scratch runs of the review
+   * - C5. With the offset kept, the pulse centre still needs the units
+       moved within about 10 ps of the best instant, which moves by 120 ps
+       over corners.
+     - serious
+     - None inside the comparator. step_hold and step_hold_down stay
+       unmet after three attempts.
+     - step_hold, step_hold_down (pending)
+   * - C6. The specification describes a self-biased inverter comparator.
+     - moderate
+     - The AC-coupled self-biased inverter input stays.
+     - none
+
 Findings of later runs
 ----------------------
 
@@ -153,9 +204,10 @@ plan. Each has a design failure note.
        error. A 43-unit step then needs its units moved within 0.7 ps of
        the equal-ramp instant.
      - serious
-     - None yet. A comparator input whose memory is long against R.C_s, or
-       a smaller largest step, is needed (note on the residue of a large
-       code step).
+     - None. A comparator that keeps the offset still needs the units moved
+       within about 10 ps of the best instant (C1 to C6 below), and static
+       pins without control logic cannot time the move. Out of reach after
+       three attempts (note on the residue of a large code step).
      - step_hold and step_hold_down, both pending
    * - L2. The drawn array puts about 105 fF on each bus against the 20 fF
        estimate, and the steps grow from 1.75 to 1.88 degrees (schematic

@@ -79,3 +79,50 @@ dropped rather than moved. A 63 to 0 step moves the phase back by almost a
 quarter period, and the offset it leaves while the units move is larger than
 the swing the first stage of the comparator sees. The cause is the one above,
 and the row stays open with it.
+
+## A comparator that keeps the offset
+
+If the comparator read sp − sn with its DC level, the offset would move the
+two edges of a pulse by about equal and opposite amounts, and the pulse centre
+would stay. We tried this in a scratch copy of the whole core before drawing
+anything. The comparator was replaced by an ideal stand-in (a tanh of
+sp − sn, three RC sections of 140 ps with re-squaring between them for about
+the same delay, then the buffer), and step_hold ran at tt with the array
+extracted (`signoff sim` in the scratch copy, 10 minutes).
+
+| Comparator | Phase, second cycle after 0 to 43 (deg) | Settled phase (deg) | Error (deg) | Duty, second cycle (%) |
+|---|---|---|---|---|
+| As drawn (CI run of commit 02b00c2) | | | +2.34 | |
+| Ideal, DC-coupled (scratch) | 88.09 | 84.72 | −3.38 | 57.1 |
+
+The duty of the second cycle shows an offset that moves each edge by about
+29 ps, which is what a 43-unit move about 21 ps from the best instant leaves.
+With the offset kept, the centre still moved by 27 % of the edge shift, far
+more than the 6 % that the decay over half a period explains. The moved
+crossings come within reach of the slope changes at the LO edges (68 ps after
+the crossing at code 43), so the two edges no longer see the same slope.
+
+A fresh review of a built form (an NMOS pair on sp and sn, tail from ibc,
+PMOS diode loads with half-size cross-coupling) found it short of headroom at
+ss and ff, too slow for the 30 ps first stage, its pair offset reaching the
+duty directly, and outside the comparator that the specification describes.
+Its findings are in the design review (comparator input). It was not built.
+
+## Attempts on step_hold and step_hold_down
+
+| Attempt | Change | Run | step_hold (deg), tt / ss / ff | step_hold_down |
+|---|---|---|---|---|
+| 1 | First decoder, units moved in the quarter where both integrators steer alike (lead 440 ps) | whole run of commit 4408980, schematic | 31.8 to 66.9 over corners | not built |
+| 2 | Four-stage decoder with equal paths, units moved 20 to 30 ps from the best instant (lead 132 ps at every corner) | CI run of commit 02b00c2, extracted | 2.34 / 2.07 / 3.76 | pulse dropped at tt and ss, 26.2 at ff |
+| 3 | Comparator that keeps the summing offset (ideal stand-in, scratch) | step_hold at tt, extracted | −3.38 at tt | not run |
+
+The scan of move instants above, which is a measurement and not an attempt,
+puts the best instant 61 ps after the lo_ip edge at ff and 180 ps at ss, with
+0.11 to 0.21 degrees per ps around it. With the AC-coupled comparator a
+43-unit move must land within about 0.7 ps of that instant, and with a
+comparator that keeps the offset within about 10 ps (review finding C5). The
+code is a set of static pins and the block has no control logic, so nothing
+inside it can time the move against the integrators. Both rows are therefore
+out of reach with this architecture and stay unmet with the figures of
+attempt 2. A one-code step of the sweeps leaves about 0.12 degrees at the same
+timing error, which the sweeps absorb.
