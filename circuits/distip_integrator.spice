@@ -46,10 +46,10 @@ xwgn gn vss cparasitic c=8f
 * SWITCHING PAIRS
 * 15u x 0.13u: 0.41 mA (69 units at band 3) with about 0.15 V of overdrive at ss.
 * The crossed pair is as wide so that its gate-drain feedthrough cancels.
-xmpp sn gp bus vss sg13_lv_nmos w=15u l=0.13u ng=4 as=3.06p ad=2.55p ps=22.08u pd=17.04u
-xmpn sp gn bus vss sg13_lv_nmos w=15u l=0.13u ng=4 as=3.06p ad=2.55p ps=22.08u pd=17.04u
-xmxp sp gp tailn vss sg13_lv_nmos w=15u l=0.13u ng=4 as=3.06p ad=2.55p ps=22.08u pd=17.04u
-xmxn sn gn tailn vss sg13_lv_nmos w=15u l=0.13u ng=4 as=3.06p ad=2.55p ps=22.08u pd=17.04u
+xmpp sn gp bus vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u
+xmpn sp gn bus vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u
+xmxp sp gp tailn vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u
+xmxn sn gn tailn vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u
 xwtail tailn vss cparasitic c=10f
 .ends distip_integrator
 
