@@ -13,8 +13,8 @@ xwsn sn vss cparasitic c=15f
 * inversion (Vdsat about 0.1 V). Short, so the CMFB gate node stays fast.
 xmlfp sp vbp vdd vdd sg13_lv_pmos w=256u l=0.3u ng=32 as=46.24p ad=43.52p ps=283.56u pd=266.88u
 xmlfn sn vbp vdd vdd sg13_lv_pmos w=256u l=0.3u ng=32 as=46.24p ad=43.52p ps=283.56u pd=266.88u
-xmbp vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u        ; 4 units
-xmbn vbp vbn vss vss sg13_lv_nmos w=8u l=2.5u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u        ; 4 DAC units
+xmbp vbp vbp vdd vdd sg13_lv_pmos w=64u l=0.3u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u        ; 8 units
+xmbn vbp vbn vss vss sg13_lv_nmos w=16u l=2.5u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u        ; 8 DAC units
 
 * CMFB LOADS, 12 UNITS A NODE NOMINAL
 * Their gates (cmfb_in) are joined to the amplifier (cmfb_out) one level up,
