@@ -35,7 +35,7 @@ xwlon lon vss cparasitic c=5f
 xmr1pn lopb lop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr1pp lopb lop vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr2pn gp lopb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr2pp gp lopb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u       ; drives 2 x 15u gates
+xmr2pp gp lopb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u       ; drives 2 x 6u gates
 xmr1nn lonb lon vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr1np lonb lon vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr2nn gn lonb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,8 +44,11 @@ xwgp gp vss cparasitic c=8f
 xwgn gn vss cparasitic c=8f
 
 * SWITCHING PAIRS
-* 15u x 0.13u: 0.41 mA (69 units at band 3) with about 0.15 V of overdrive at ss.
-* The crossed pair is as wide so that its gate-drain feedthrough cancels.
+* 6u x 0.13u in 1u fingers. Narrow fingers raise the threshold and the small
+* width raises Vgs - Vdsat at the keep-alive current, which sets the
+* common-mode window at ff. Narrower pairs would take the bus below the unit
+* headroom at ss, band 3. The crossed pair is as wide so that its gate-drain
+* feedthrough cancels.
 xmpp sn gp bus vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u
 xmpn sp gn bus vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u
 xmxp sp gp tailn vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u
