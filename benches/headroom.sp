@@ -61,5 +61,25 @@ let unit_mv = 1000*vecmin(unit)
 echo "pair_margin_mv = $&pair_mv"
 echo "load_margin_mv = $&load_mv"
 echo "unit_margin_mv = $&unit_mv"
+
+* WINDOW
+* The crossed device carries only the keep-alive current, so it is the pair
+* device with the least margin.
+let main_mv = 1000*pair[0]
+let crossed_mv = 1000*pair[1]
+let fixed_mv = 1000*load[0]
+let cmfb_load_mv = 1000*load[2]
+let cm_mv = 1000*(v(xdut.sp) + v(xdut.sn))/2
+let vcmref_mv = 1000*v(xdut.xsummer.vcmref)
+let tail_mv = 1000*v(xdut.tailnb)
+let bus_mv = 1000*v(xdut.busb)
+echo "pair_main_margin_mv = $&main_mv"
+echo "pair_crossed_margin_mv = $&crossed_mv"
+echo "load_fixed_margin_mv = $&fixed_mv"
+echo "load_cmfb_margin_mv = $&cmfb_load_mv"
+echo "common_mode_mv = $&cm_mv"
+echo "vcmref_mv = $&vcmref_mv"
+echo "keep_alive_tail_mv = $&tail_mv"
+echo "bus_mv = $&bus_mv"
 .endc
 .end
