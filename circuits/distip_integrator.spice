@@ -30,16 +30,18 @@ xwlon lon vss cparasitic c=5f
 * The second stage is skewed (PMOS 8x NMOS) so that gp and gn cross near
 * vdd. Both pair devices then stay on through the crossover and the tail
 * barely dips. The charge of that dip depends on the bus current and bows the
-* phase law (2.2 degrees at mid-code with 8x, 3.7 with 4x).
+* phase law (2.2 degrees at mid-code with 8x, 3.7 with 4x). The stage is
+* scaled with the pair width, because a faster edge into smaller gates added
+* about a degree to the bow near code 43.
 
 xmr1pn lopb lop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr1pp lopb lop vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr2pn gp lopb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr2pp gp lopb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u       ; drives 2 x 6u gates
+xmr2pn gp lopb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmr2pp gp lopb vdd vdd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u     ; drives 2 x 6u gates
 xmr1nn lonb lon vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr1np lonb lon vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr2nn gn lonb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr2np gn lonb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmr2nn gn lonb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmr2np gn lonb vdd vdd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 xwgp gp vss cparasitic c=8f
 xwgn gn vss cparasitic c=8f
 
