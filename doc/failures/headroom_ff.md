@@ -164,6 +164,7 @@ CI run of commit 02b00c2, which has the same circuits as commit 0b8eb90.
 | cmfb_step, shift (mV) | tt, ss, ff | -34.0, -32.3, -34.1 | -35.7, -13.3, -38.7 |
 | supply (mA) | tt | 1.25 | 1.06 |
 | rotate, phase error (deg) | ff | 7.70 | 5.70 |
+| startup, settling (ns) | tt | 49.6 | 55.4 |
 
 The crossover at tt as drawn (58.8 MHz) is from a `signoff sim` of commit
 0b8eb90. Attempt 6, with the fixed-load diode at 4 units, gave a crossover of
@@ -215,5 +216,5 @@ from 6.01 degrees (code 43) to 6.30 degrees (code 48).
   0.3 mA at 2 GHz, estimated as C V f), and the DAC units at ss, band 3 have
   little room left for a lower bus.
 - The unit sources keep 45 mV at code 63, ss, band 3 (scratch run above).
-- Not run with the new sizes: the sweeps, rotate at tt and ss, start-up,
-  duty_2g0 and the step testbenches, and the law at ss and ff.
+- Not run with the new sizes: the sweeps, rotate at tt and ss, start-up at ss
+  and ff, duty_2g0 and the step testbenches, and the law at ss and ff.
