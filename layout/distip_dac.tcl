@@ -251,8 +251,12 @@ proc slot {column row kind {unit -1}} {
     stack [expr {$x0+$leaf_bx}] [expr {$y0+$leaf_by}] 1 5
 
     # gates up to metal2 and left to the unit's tracks
+    # The sa tracks sit left of all sb tracks, because a unit's own sa and sb swing
+    # in opposite directions and side by side their coupling counted twice. Every
+    # line runs to the top unit row, so each unit's driver sees the same load.
     set r [expr {$row - 1}]
-    foreach centre [list $switch_a $switch_b] level [list $gate_a $gate_b] t [list [expr {2+2*$r}] [expr {3+2*$r}]] {
+    set line_top [expr {$side*$pitch_y + $gate_b + 0.15}]
+    foreach centre [list $switch_a $switch_b] level [list $gate_a $gate_b] t [list [expr {2+$r}] [expr {2+$side+$r}]] polarity {sa sb} {
         set gx [expr {$x0+$centre}]
         set gy [expr {$y0+$level}]
         rect metal1 [expr {$gx-$switch_pad}] [expr {$ys+$pad_bottom}] [expr {$gx+$switch_pad}] [expr {$gy+0.15}]
@@ -260,8 +264,7 @@ proc slot {column row kind {unit -1}} {
         set tx [track_x $column $t]
         rect metal2 [expr {$tx-0.15}] [expr {$gy-0.1}] [expr {$gx+0.15}] [expr {$gy+0.1}]
         rect via2 [expr {$tx-0.1}] [expr {$gy-0.1}] [expr {$tx+0.1}] [expr {$gy+0.1}]
-        rect metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] [expr {$gy+0.15}]
-        set polarity [expr {$t % 2 ? "sb" : "sa"}]
+        rect metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] $line_top
         portlabel $polarity$unit metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] 0.2
     }
 }
