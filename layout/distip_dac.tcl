@@ -15,6 +15,19 @@ set stub 0.5                    ;# drain stub, out from the steering device
 set drop 1.5                    ;# drain stub, down for bus A and up for bus B
 set out build/layout
 
+# Gate lines on the edge tracks of a channel have a neighbour on one side only,
+# so they are drawn longer until their extracted load matches the other lines.
+set line_extra [dict create]
+foreach polarity {sa sb} {
+    for {set q 0} {$q < $side/2} {incr q} {
+        dict set line_extra ${polarity}0$q 0.0
+        dict set line_extra ${polarity}1$q 0.0
+    }
+}
+dict set line_extra sb0[expr {$side/2 - 1}] 3.0
+dict set line_extra sb1[expr {$side/2 - 1}] 7.0
+dict set line_extra sa10 1.8
+
 # HELPERS
 proc snapped {value} {
     return [format %.3f [expr {round($value*200.0)/200.0}]]
@@ -100,7 +113,7 @@ set switch_strip [expr {$switch_w/2.0 - 0.075}]
 set pad_bottom [expr {$wgy - 0.105}]
 set strip_pad [expr {$switch_w/2.0 - 0.03}]
 
-set tracks [expr {2 + 2*$side}]
+set tracks [expr {3 + 2*$side}]         ;# vss, vbn, a spacer and the gate lines
 set channel [expr {0.4 + ($tracks-1)*$track + 0.1}]
 set gap [expr {$wx2 - $wsx + 0.25}]
 set stub [expr {max($stub, $switch_pad + 0.4 - abs($wdx))}]
@@ -204,7 +217,7 @@ puts [format "PITCH %.3f x %.3f um, AREA %.1f x %.1f um" $pitch_x $pitch_y $widt
 proc slot {column row kind {unit -1}} {
     global source switch pitch_x pitch_y mid sdx source_y switch_a switch_b switch_y
     global drain_a drain_b leaf_ax leaf_ay leaf_bx leaf_by gate_a gate_b rail_top
-    global switch_pad track side gap pad_bottom sdy wdy switch_strip strip_pad
+    global switch_pad track side gap pad_bottom sdy wdy switch_strip strip_pad line_extra
     set x0 [expr {$column*$pitch_x}]
     set y0 [expr {$row*$pitch_y}]
     set xm [expr {$x0 + $mid}]
@@ -251,12 +264,18 @@ proc slot {column row kind {unit -1}} {
     stack [expr {$x0+$leaf_bx}] [expr {$y0+$leaf_by}] 1 5
 
     # gates up to metal2 and left to the unit's tracks
-    # The sa tracks sit left of all sb tracks, because a unit's own sa and sb swing
-    # in opposite directions and side by side their coupling counted twice. Every
-    # line runs to the top unit row, so each unit's driver sees the same load.
+    # Units in the lower four rows take their lines down to the bottom edge and the
+    # others up to the top edge, on alternate tracks, so a line has a neighbour only
+    # where the two halves overlap. The sa tracks sit left of all sb tracks, because
+    # a unit's own sa and sb swing in opposite directions. Every line has the same
+    # length, so each unit's driver sees the same load.
     set r [expr {$row - 1}]
-    set line_top [expr {$side*$pitch_y + $gate_b + 0.15}]
-    foreach centre [list $switch_a $switch_b] level [list $gate_a $gate_b] t [list [expr {2+$r}] [expr {2+$side+$r}]] polarity {sa sb} {
+    set upper [expr {$r >= $side/2}]
+    set q [expr {$upper ? $side - 1 - $r : $r}]
+    set height [expr {($side + 4)*$pitch_y}]
+    set line [expr {$height - ($side/2 + 1)*$pitch_y - $gate_a + 0.15}]
+    set sa_track [expr {3 + 2*$q + $upper}]
+    foreach centre [list $switch_a $switch_b] level [list $gate_a $gate_b] t [list $sa_track [expr {$sa_track + $side}]] polarity {sa sb} {
         set gx [expr {$x0+$centre}]
         set gy [expr {$y0+$level}]
         rect metal1 [expr {$gx-$switch_pad}] [expr {$ys+$pad_bottom}] [expr {$gx+$switch_pad}] [expr {$gy+0.15}]
@@ -264,8 +283,14 @@ proc slot {column row kind {unit -1}} {
         set tx [track_x $column $t]
         rect metal2 [expr {$tx-0.15}] [expr {$gy-0.1}] [expr {$gx+0.15}] [expr {$gy+0.1}]
         rect via2 [expr {$tx-0.1}] [expr {$gy-0.1}] [expr {$tx+0.1}] [expr {$gy+0.1}]
-        rect metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] $line_top
-        portlabel $polarity$unit metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] 0.2
+        set length [expr {$line + [dict get $line_extra $polarity$upper$q]}]
+        if {$upper} {
+            rect metal3 [expr {$tx-0.1}] [expr {$height-$length}] [expr {$tx+0.1}] $height
+            portlabel $polarity$unit metal3 [expr {$tx-0.1}] [expr {$height-0.2}] [expr {$tx+0.1}] $height
+        } else {
+            rect metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] $length
+            portlabel $polarity$unit metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] 0.2
+        }
     }
 }
 
