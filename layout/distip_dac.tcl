@@ -15,18 +15,9 @@ set stub 0.5                    ;# drain stub, out from the steering device
 set drop 1.5                    ;# drain stub, down for bus A and up for bus B
 set out build/layout
 
-# Gate lines on the edge tracks of a channel have a neighbour on one side only,
-# so they are drawn longer until their extracted load matches the other lines.
-set line_extra [dict create]
-foreach polarity {sa sb} {
-    for {set q 0} {$q < $side/2} {incr q} {
-        dict set line_extra ${polarity}0$q 0.0
-        dict set line_extra ${polarity}1$q 0.0
-    }
-}
-dict set line_extra sb0[expr {$side/2 - 1}] 3.0
-dict set line_extra sb1[expr {$side/2 - 1}] 7.0
-dict set line_extra sa10 1.8
+# Gate lines on the outer tracks of a channel have a neighbour on one side only, so
+# they are drawn longer by these lengths (um) until their extracted load matches.
+set line_extra {sa_upper_0 1.8 sb_lower_3 3.0 sb_upper_3 7.0}
 
 # HELPERS
 proc snapped {value} {
@@ -264,11 +255,9 @@ proc slot {column row kind {unit -1}} {
     stack [expr {$x0+$leaf_bx}] [expr {$y0+$leaf_by}] 1 5
 
     # gates up to metal2 and left to the unit's tracks
-    # Units in the lower four rows take their lines down to the bottom edge and the
-    # others up to the top edge, on alternate tracks, so a line has a neighbour only
-    # where the two halves overlap. The sa tracks sit left of all sb tracks, because
-    # a unit's own sa and sb swing in opposite directions. Every line has the same
-    # length, so each unit's driver sees the same load.
+    # Every unit must see the same gate line load, because the load sets when the unit
+    # moves in a code sweep. Lines of the lower four rows go to the bottom edge and the
+    # others to the top edge, on alternate tracks, with the sa tracks left of all sb.
     set r [expr {$row - 1}]
     set upper [expr {$r >= $side/2}]
     set q [expr {$upper ? $side - 1 - $r : $r}]
@@ -283,7 +272,9 @@ proc slot {column row kind {unit -1}} {
         set tx [track_x $column $t]
         rect metal2 [expr {$tx-0.15}] [expr {$gy-0.1}] [expr {$gx+0.15}] [expr {$gy+0.1}]
         rect via2 [expr {$tx-0.1}] [expr {$gy-0.1}] [expr {$tx+0.1}] [expr {$gy+0.1}]
-        set length [expr {$line + [dict get $line_extra $polarity$upper$q]}]
+        set key ${polarity}_[expr {$upper ? "upper" : "lower"}]_$q
+        set length $line
+        if {[dict exists $line_extra $key]} { set length [expr {$line + [dict get $line_extra $key]}] }
         if {$upper} {
             rect metal3 [expr {$tx-0.1}] [expr {$height-$length}] [expr {$tx+0.1}] $height
             portlabel $polarity$unit metal3 [expr {$tx-0.1}] [expr {$height-0.2}] [expr {$tx+0.1}] $height
