@@ -15,10 +15,6 @@ set stub 0.5                    ;# drain stub, out from the steering device
 set drop 1.5                    ;# drain stub, down for bus A and up for bus B
 set out build/layout
 
-# Gate lines on the outer tracks of a channel have a neighbour on one side only, so
-# they are drawn longer by these lengths (um) until their extracted load matches.
-set line_extra {sa_upper_0 1.8 sb_lower_3 3.0 sb_upper_3 7.0}
-
 # HELPERS
 proc snapped {value} {
     return [format %.3f [expr {round($value*200.0)/200.0}]]
@@ -104,7 +100,7 @@ set switch_strip [expr {$switch_w/2.0 - 0.075}]
 set pad_bottom [expr {$wgy - 0.105}]
 set strip_pad [expr {$switch_w/2.0 - 0.03}]
 
-set tracks [expr {3 + 2*$side}]         ;# vss, vbn, a spacer and the gate lines
+set tracks [expr {4 + 2*$side}]         ;# vss, vbn, the gate lines between two shields
 set channel [expr {0.4 + ($tracks-1)*$track + 0.1}]
 set gap [expr {$wx2 - $wsx + 0.25}]
 set stub [expr {max($stub, $switch_pad + 0.4 - abs($wdx))}]
@@ -135,6 +131,12 @@ set keepalive_first [expr {$columns/2 - $keepalive_fingers}]
 set rows [expr {$side + 4}]
 set width [expr {$columns*$pitch_x}]
 set height [expr {$rows*$pitch_y}]
+
+# length of every gate line, set by the upper lines reaching the fifth unit row
+proc gate_line {} {
+    global side pitch_y gate_a
+    return [expr {($side + 4)*$pitch_y - ($side/2 + 1)*$pitch_y - $gate_a + 0.15}]
+}
 
 proc track_x {column t} {
     global pitch_x track
@@ -208,7 +210,7 @@ puts [format "PITCH %.3f x %.3f um, AREA %.1f x %.1f um" $pitch_x $pitch_y $widt
 proc slot {column row kind {unit -1}} {
     global source switch pitch_x pitch_y mid sdx source_y switch_a switch_b switch_y
     global drain_a drain_b leaf_ax leaf_ay leaf_bx leaf_by gate_a gate_b rail_top
-    global switch_pad track side gap pad_bottom sdy wdy switch_strip strip_pad line_extra
+    global switch_pad track side gap pad_bottom sdy wdy switch_strip strip_pad
     set x0 [expr {$column*$pitch_x}]
     set y0 [expr {$row*$pitch_y}]
     set xm [expr {$x0 + $mid}]
@@ -255,14 +257,15 @@ proc slot {column row kind {unit -1}} {
     stack [expr {$x0+$leaf_bx}] [expr {$y0+$leaf_by}] 1 5
 
     # gates up to metal2 and left to the unit's tracks
-    # Every unit must see the same gate line load, because the load sets when the unit
-    # moves in a code sweep. Lines of the lower four rows go to the bottom edge and the
-    # others to the top edge, on alternate tracks, with the sa tracks left of all sb.
+    # A gate line that swings beside the line of another unit moves that unit in a code
+    # sweep, and its own load sets when its unit moves. Every line therefore has the same
+    # length and a shield or a line of the other half on either side. Lines of the lower
+    # four rows go to the bottom edge and the others to the top edge, on alternate tracks.
     set r [expr {$row - 1}]
     set upper [expr {$r >= $side/2}]
     set q [expr {$upper ? $side - 1 - $r : $r}]
     set height [expr {($side + 4)*$pitch_y}]
-    set line [expr {$height - ($side/2 + 1)*$pitch_y - $gate_a + 0.15}]
+    set line [gate_line]
     set sa_track [expr {3 + 2*$q + $upper}]
     foreach centre [list $switch_a $switch_b] level [list $gate_a $gate_b] t [list $sa_track [expr {$sa_track + $side}]] polarity {sa sb} {
         set gx [expr {$x0+$centre}]
@@ -272,14 +275,11 @@ proc slot {column row kind {unit -1}} {
         set tx [track_x $column $t]
         rect metal2 [expr {$tx-0.15}] [expr {$gy-0.1}] [expr {$gx+0.15}] [expr {$gy+0.1}]
         rect via2 [expr {$tx-0.1}] [expr {$gy-0.1}] [expr {$tx+0.1}] [expr {$gy+0.1}]
-        set key ${polarity}_[expr {$upper ? "upper" : "lower"}]_$q
-        set length $line
-        if {[dict exists $line_extra $key]} { set length [expr {$line + [dict get $line_extra $key]}] }
         if {$upper} {
-            rect metal3 [expr {$tx-0.1}] [expr {$height-$length}] [expr {$tx+0.1}] $height
+            rect metal3 [expr {$tx-0.1}] [expr {$height-$line}] [expr {$tx+0.1}] $height
             portlabel $polarity$unit metal3 [expr {$tx-0.1}] [expr {$height-0.2}] [expr {$tx+0.1}] $height
         } else {
-            rect metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] $length
+            rect metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] $line
             portlabel $polarity$unit metal3 [expr {$tx-0.1}] 0 [expr {$tx+0.1}] 0.2
         }
     }
@@ -321,6 +321,41 @@ for {set column 0} {$column < $columns} {incr column} {
     set x [track_x $column 0]
     rect metal3 [expr {$x-0.1}] 0 [expr {$x+0.1}] $height
 }
+
+# GATE LINE SHIELDS
+# Track 2 and the last track run the whole height. Every gate track carries a vss
+# shield where its own line is absent, tied to the tap rail of the bottom or the top
+# row, so that the risers of one half sit 0.9 um apart.
+set line [gate_line]
+set last_track [expr {$tracks - 1}]
+for {set column 1} {$column <= $side} {incr column} {
+    for {set t 2} {$t <= $last_track} {incr t} {
+        set x [track_x $column $t]
+        if {$t == 2} {
+            set y1 0
+            set y2 $height
+            set row 0
+        } elseif {$t == $last_track} {
+            set y1 0
+            set y2 $height
+            set row [expr {$rows - 1}]
+        } elseif {$t % 2 == 0} {
+            set y1 0
+            set y2 [expr {$height - $line - 0.3}]
+            set row 0
+        } else {
+            set y1 [expr {$line + 0.3}]
+            set y2 $height
+            set row [expr {$rows - 1}]
+        }
+        rect metal3 [expr {$x-0.1}] $y1 [expr {$x+0.1}] $y2
+        set y0 [expr {$row*$pitch_y}]
+        set y [expr {$y0+$rail_top+0.3}]
+        rect metal1 [expr {$x-0.15}] [expr {$y0+$rail_top-0.05}] [expr {$x+0.15}] [expr {$y+0.15}]
+        riser $x $y
+    }
+}
+
 set x [track_x 1 0]
 portlabel vss metal3 [expr {$x-0.1}] 0 [expr {$x+0.1}] 0.2
 
