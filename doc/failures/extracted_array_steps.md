@@ -114,7 +114,9 @@ All sweeps are sweep_1g2 at 1.2 GHz, band 1, with the array extracted.
    and 1.63, within 0.19 degree of the held codes of attempt 2 (next
    section). With 8 fF lines the delay is small and the coupling of 2.4 fF
    between the lines of neighbouring units is what remains.
-   RESULT3
+   The whole sweep_1g2 at tt (`signoff sim`, extracted) gave a largest step
+   of 1.88 degrees (code 7) against the limit of 1.9, then 1.85 (code 2) and
+   1.85 (code 10), a smallest step of 0.85 (code 61) and no negative step.
 4. Decoder output stage for the drawn load, on the layout of attempt 2. The
    unit gates were widened to 1.2/2.4 um, the sa inverters to 1.6/4.0 um and
    the row and column line inverters by half, which moves sa 17 ps earlier in
@@ -143,6 +145,29 @@ With the unshielded lines of attempt 2 the sweep lags the held codes by up to
 of attempt 3 every code but 6 agrees within 0.14 degree. The held codes were
 not rerun with the shields, whose buses carry 8 fF more.
 
+## Fix
+
+The layout of attempt 3 is kept (commit 74af533). Every gate line is 45.21 um
+long, runs to the nearer edge and has a vss shield or a line of the other half
+on either side, so every unit sees the same load of about 18 fF and less than
+1.3 fF of coupling to other units. The decoder is unchanged. The layout note
+gives the floorplan, the ports and the checks.
+
+| Run (sweep_1g2, extracted) | tt | ss |
+|---|---|---|
+| commit a3910e8, whole signoff run | 2.05 | 2.14 |
+| attempt 3, `signoff sim` | 1.88 | SSRESULT |
+
 ## Open
 
-OPEN
+- sweep_1g2 at ff and sweep_1g0 and sweep_2g0 at any corner were not run with
+  the shielded lines.
+- The largest steps (codes 2, 7 and 10 at tt) are within 0.03 degree of the
+  limit. The held steps with the drawn buses are about 0.2 degree larger than
+  with the schematic array, so the bus capacitance (about 115 fF a bus, 25 fF
+  of it between the buses) is the next thing to cut.
+- The sweep and the held codes were compared at codes 6 to 14 only, with held
+  codes of the attempt 2 layout.
+- The heavier gate lines (18 fF against the 2 fF estimate) move each unit
+  later than the decoder note assumes. The step benches, which move 43 units
+  at once, were not rerun.
