@@ -55,8 +55,8 @@ of it changed. Steps into each code (degrees):
 
 Without the gate line capacitance the sweep agrees with the held extracted
 law within 0.1 degree. Removing the bus capacitance leaves the pattern, and so
-does turning the coupling between gate lines into load, so crosstalk between
-lines is not the cause. The load itself is.
+does turning the coupling between gate lines into load, so with lines of
+26 fF the pattern comes from the load and not from crosstalk between lines.
 
 ### Decoder timing
 
@@ -117,6 +117,9 @@ All sweeps are sweep_1g2 at 1.2 GHz, band 1, with the array extracted.
    The whole sweep_1g2 at tt (`signoff sim`, extracted) gave a largest step
    of 1.88 degrees (code 7) against the limit of 1.9, then 1.85 (code 2) and
    1.85 (code 10), a smallest step of 0.85 (code 61) and no negative step.
+   At ss the deck of sweep_1g2 (run from a scratch configuration, extracted)
+   gave 1.96 degrees (code 7), then 1.91 (code 3) and 1.88 (code 2), against
+   2.14 before.
 4. Decoder output stage for the drawn load, on the layout of attempt 2. The
    unit gates were widened to 1.2/2.4 um, the sa inverters to 1.6/4.0 um and
    the row and column line inverters by half, which moves sa 17 ps earlier in
@@ -142,7 +145,8 @@ short sweep of attempt 2 with the code pins moved 50 ps earlier (lead of
 With the unshielded lines of attempt 2 the sweep lags the held codes by up to
 0.62 degree. Moving the units 50 ps earlier lowers the whole error by about
 0.15 degree but leaves its shape, so it is not the lateness. With the shields
-of attempt 3 every code but 6 agrees within 0.14 degree. The held codes were
+of attempt 3 every code but 6 agrees within 0.14 degree, and the whole sweep
+gives the same phases at these codes as the short one. The held codes were
 not rerun with the shields, whose buses carry 8 fF more.
 
 ## Fix
@@ -156,12 +160,13 @@ gives the floorplan, the ports and the checks.
 | Run (sweep_1g2, extracted) | tt | ss |
 |---|---|---|
 | commit a3910e8, whole signoff run | 2.05 | 2.14 |
-| attempt 3, `signoff sim` | 1.88 | SSRESULT |
+| attempt 3, `signoff sim` | 1.88 (code 7) | 1.96 (code 7) |
 
 ## Open
 
-- sweep_1g2 at ff and sweep_1g0 and sweep_2g0 at any corner were not run with
-  the shielded lines.
+- step_1g2 is still missed at ss (1.96 degrees against 1.9). sweep_1g2 at ff
+  and sweep_1g0 and sweep_2g0 at any corner were not run with the shielded
+  lines.
 - The largest steps (codes 2, 7 and 10 at tt) are within 0.03 degree of the
   limit. The held steps with the drawn buses are about 0.2 degree larger than
   with the schematic array, so the bus capacitance (about 115 fF a bus, 25 fF
