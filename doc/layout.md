@@ -50,14 +50,14 @@ The centroid error is zero at every even code. At odd codes it is at most 8.23 u
 
 ## Checks
 
-The figures below come from `signoff run signoff/distip_dac.toml` on commit 74af533 and from `signoff extract signoff/distip.toml distip_dac` on the same GDS. UNITSPREAD
+The figures below come from `signoff run signoff/distip_dac.toml` on commit 74af533 and from `signoff extract signoff/distip.toml distip_dac` on the same GDS. The whole run ended in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS, netgen | 330 devices and 198 nets match uniquely |
 | Extraction, capacitance only | 2929 fF of wiring |
-| unit_spread, 12 mismatch samples at tt, band 1, extracted | UNITROW |
+| unit_spread, 12 mismatch samples at tt, band 1, extracted | 1.63 to 2.07 % (the specification's limit is 3 %) |
 | Planted fault tests/faults/bus_b_leaf_down.patch | caught by LVS (busa and busb shorted) |
 
 ## Extracted wire capacitance
