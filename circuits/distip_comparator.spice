@@ -61,8 +61,8 @@ xmpx4_sn cmp out4_sn vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=
 
 * BALANCING LOAD
 * out4_sn carries a copy of the buffer input and route, so that both sides switch alike.
-xmndummy spare out4_sn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpdummy spare out4_sn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmndummy spare out4_sn vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; same as the buffer input
+xmpdummy spare out4_sn vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xwcmp cmp vss cparasitic c=3f ; route to the buffer
 xwdummy out4_sn vss cparasitic c=3f
 .ends distip_comparator
