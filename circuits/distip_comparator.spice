@@ -4,15 +4,15 @@ xmbias ibc ibc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 xcbias ibc vss cap_cmim w=6u l=6u ; holds ibc against kick from the first-stage gates
 
 * FIRST STAGE, SP SIDE
-* The bias resistors are small on purpose. Their high-pass corners (140 to 260 MHz on the stage
-* output) cancel much of the first stage's integrating lag at 1 to 2 GHz, which cuts the change of
-* delay with code, and the bias follows a start-up or a code change within a few ns.
+* The bias resistors trade two errors of the phase law. Smaller ones leak sp and sn at the LO
+* frequency and bow the law near code 32, larger ones expose the integrating lag of the stage. At
+* 20 and 50 kohm the leak set the rotation error at ff (7.7 degrees), at 40 and 100 kohm it is 3.8.
 xcn_sp sp gaten_sp cap_cmim w=5.8u l=5.8u ; 50 fF, so sp sees about 8 fF through each coupling
 xcp_sp sp gatep_sp cap_cmim w=5.8u l=5.8u
 xwn_sp gaten_sp vss cparasitic c=2f ; bottom plate and route
 xwp_sp gatep_sp vss cparasitic c=2f
-xrb_sp ibc gaten_sp vss rhigh w=0.5u l=6u ; 20 kohm
-xrf_sp out1_sp gatep_sp vss rhigh w=0.5u l=15u ; 50 kohm
+xrb_sp ibc gaten_sp vss rhigh w=0.5u l=12u ; 40 kohm
+xrf_sp out1_sp gatep_sp vss rhigh w=0.5u l=30u ; 100 kohm
 xmn1_sp out1_sp gaten_sp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirrors 4 x ibc
 xmp1_sp out1_sp gatep_sp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; self-biased to the mirrored current
 
@@ -21,8 +21,8 @@ xcn_sn sn gaten_sn cap_cmim w=5.8u l=5.8u
 xcp_sn sn gatep_sn cap_cmim w=5.8u l=5.8u
 xwn_sn gaten_sn vss cparasitic c=2f
 xwp_sn gatep_sn vss cparasitic c=2f
-xrb_sn ibc gaten_sn vss rhigh w=0.5u l=6u
-xrf_sn out1_sn gatep_sn vss rhigh w=0.5u l=15u
+xrb_sn ibc gaten_sn vss rhigh w=0.5u l=12u
+xrf_sn out1_sn gatep_sn vss rhigh w=0.5u l=30u
 xmn1_sn out1_sn gaten_sn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1_sn out1_sn gatep_sn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
