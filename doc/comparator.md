@@ -4,17 +4,17 @@ The comparator (`distip_comparator`) turns the two summing-node waves sp and sn 
 
 ## Design
 
-The first stage is one inverter per summing node, as fixed by finding 3 of the Design review of the architecture. Each input is coupled through its own 50 fF MIM (top plate on sp or sn) to the NMOS gate and to the PMOS gate. The NMOS gate is biased from the diode on ibc through 20 kohm and mirrors four times the 5 uA bias current, which keeps about 0.1 V of overdrive at ss, 1.08 V, −40 °C. The PMOS gate is biased through 50 kohm from the stage output, so the stage settles where the PMOS carries the mirrored current.
+The first stage is one inverter per summing node, as fixed by finding 3 of the Design review of the architecture. Each input is coupled through its own 50 fF MIM (top plate on sp or sn) to the NMOS gate and to the PMOS gate. The NMOS gate is biased from the diode on ibc through 40 kohm and mirrors four times the 5 uA bias current, which keeps about 0.1 V of overdrive at ss, 1.08 V, −40 °C. The PMOS gate is biased through 100 kohm from the stage output, so the stage settles where the PMOS carries the mirrored current.
 
-The bias resistors are small on purpose. With them the first stage is a band-pass from 140–260 MHz to 1.1–1.8 GHz instead of an integrator with its pole near 370 MHz. This shortens the memory of the stage, so the delay depends less on the shape of the summing wave around the crossing (see the code rows below), and the bias recovers from a start-up or a code step within a few ns.
+The bias resistors set a trade between two errors of the phase law. Smaller ones load sp and sn at the LO frequency through the couplings and bow the law near code 32, and larger ones expose the integrating lag of the stage. The first cut used 20 and 50 kohm, which made the first stage a band-pass from 140–260 MHz to 1.1–1.8 GHz. With 40 and 100 kohm the leak is halved, and the rotation error at ff fell from 7.7 to 3.8 degrees (note Output duty cycle at the slow corner).
 
 The first-stage outputs sit one PMOS gate-source voltage below vdd (0.37 V at ss, 0.57 V at tt, 0.77 V at ff), while an inverter trips at 0.54 to 0.68 V. Plain inverters behind the first stage would therefore sit 0.1 to 0.2 V away from their trip points and stop toggling at ss and ff. We compare out1_sp with out1_sn instead, in a PMOS pair biased at that same level, and fold the difference into an NMOS mirror. One such pair per side gives complementary nodes out2_sp and out2_sn.
 
-Two inverter stages follow, each with half-strength cross-coupled inverters between the two sides, which pull the two single-ended edges together and set the duty cycle at cmp. The sn side ends in a copy of the buffer input and route, so both sides see the same load.
+Two inverter stages follow, each with half-strength cross-coupled inverters between the two sides, which pull the two single-ended edges together and set the duty cycle at cmp. The sn side ends in a copy of the buffer input (0.4/0.8 um) and route, so both sides see the same load.
 
-From sp to cmp there are four inversions (first stage, difference stage, two inverters) and the buffer adds two, so out rises when sp − sn rises through zero.
+From sp to cmp there are four inversions (first stage, difference stage, two inverters) and the buffer adds four, so out rises when sp − sn rises through zero.
 
-The buffer drives the LO driver through a 2/4 um inverter and a 6/12 um inverter with two fingers. The 40 fF route to the LO driver is an estimated wire load inside `distip_buffer`, so the level above must not add it again.
+The buffer is a taper of four inverters (0.4/0.8, 1/2, 2.5/5 and 6/12 um, the last with two fingers). The small input keeps the cmp edges fast, because cmp already carries 3 fF of route in the comparator and 5 fF at the top level. With the earlier 2/4 um input, cmp took 90 ps from 20 to 80 % at ss and 2.0 GHz and the output duty reached 55 %. The 40 fF route to the LO driver is an estimated wire load inside `distip_buffer`, so the level above must not add it again.
 
 ## Ports
 
@@ -28,7 +28,7 @@ The buffer drives the LO driver through a 2/4 um inverter and a 6/12 um inverter
 | | out | out | to the PA LO driver, 40 fF route included |
 | | vdd, vss | supply | |
 
-The comparator holds 31 MOS transistors, 5 MIM capacitors, 4 rhigh resistors and 6 estimated wire loads. The buffer holds 4 MOS transistors and 2 wire loads.
+The comparator holds 31 MOS transistors, 5 MIM capacitors, 4 rhigh resistors and 6 estimated wire loads. The buffer holds 8 MOS transistors and 4 wire loads.
 
 ## Testbench
 
@@ -38,7 +38,7 @@ The deck runs the first stage in `.ac`, then 12 ns transients of code 0 at slope
 
 ## Results
 
-Every figure below comes from the schematic, in a run of `benches/comparator_check.sp` at the corner of its column (tt 1.2 V 27 °C, ss 1.08 V −40 °C, ff 1.32 V 85 °C, with the matching resistor and capacitor corners).
+The block testbench has not been rerun since the buffer and the bias resistors changed. The first table below is from the first cut (20 and 50 kohm, two-stage buffer with a 2/4 um input), in a run of `benches/comparator_check.sp` at the corner of its column (schematic, tt 1.2 V 27 °C, ss 1.08 V −40 °C, ff 1.32 V 85 °C, with the matching resistor and capacitor corners).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
