@@ -75,10 +75,24 @@ Delay to out against code at 1.2 GHz, from the same runs:
 
 Notes on the results:
 
-- At ss and 2.0 GHz the comparator holds its duty cycle within the ±1.5 % allowed in the DISTIP architecture (Budgets) and the buffer moves it by 0.29 %, within its ±1 %.
+- At ss and 2.0 GHz the comparator holds its duty cycle within the ±1.5 % allowed in the DISTIP architecture (Budgets) and the buffer moves it by 0.29 %, within its ±1 %. In the whole core the same first cut gave 52.7 and 55.0 %, because cmp there carries 5 fF more and the comparator bias is a little lower than the ideal 5 uA of this testbench.
 - At tt and 1.2 GHz the comparator draws 232 uA against the 0.25 mA of the current budget, and the buffer 158 uA against 0.15 mA.
 - Without input the op point puts the inverter stages at their trip points, and the comparator then draws 217 uA at tt and 487 uA at ff. This is the idle current with no LO, not the running current.
 - After power-up the output toggles within the first window at 15 ns at every corner. The remaining drift of 1 to 7 ps follows the common mode of the summing nodes, which recovers through the 20 kohm of the bench.
+
+### Whole core
+
+These figures are from `signoff sim` of the whole interpolator with the DAC array extracted and the comparator and buffer as described above (commit 593d9a7).
+
+| Bench, corner | Figure |
+|---|---|
+| duty_2g0, ss, codes 0 / 43 | 49.28 / 49.93 % |
+| duty_2g0, tt, codes 0 / 43 (commit a537e56, bias resistors 20 and 50 kohm) | 49.53 / 49.58 % |
+| duty_2g0, ff, codes 0 / 43 (commit a537e56, bias resistors 20 and 50 kohm) | 49.56 / 49.69 % |
+| rotate, ff | 3.75 degrees |
+| supply, tt | 1.255 mA |
+
+The four-stage buffer adds delay. At 2.0 GHz, band 3, the pulse centre of code 0 moved from 350 to 77 degrees after the lo_ip edge at ss, from 198 to 250 at tt and from 107 to 144 at ff (commit a537e56 against the first cut). The larger bias resistors added 9 degrees more at ss.
 
 ## Open points
 
@@ -86,4 +100,5 @@ Notes on the results:
 - The delay changes with code by up to 0.73 ps a code between codes 24 and 40 (0.32 degrees at 1.2 GHz, tt and ss). The step budget of the DISTIP architecture allows 0.10 degrees for this line, which corresponds to a first-stage time constant of 30 ps in a linear model. The first stage meets 30 ps as a unity-gain time constant (12 ps) but not as a band edge (87 to 145 ps), and the difference stage adds its own integrating delay. The sweep benches will show the effect on the largest step.
 - In the interpolator the comparator adds its own error to the static law: against the phase of sp − sn, `out` is 1.5 to 3 degrees early at codes 16 to 24 and 2 to 3 degrees late at codes 48 to 56 (tt, 1.2 GHz, held codes, schematic). The bias resistors trade the two parts of it. Smaller ones load sp and sn at the LO frequency and bow the summing law, larger ones expose the lag of the first stage, and 20 to 40 kohm with 50 to 100 kohm was the best range found. Four times the bias current took about 1 degree off the late error for 0.2 mA. The runs are listed in the note Static phase law at held codes.
 - The buffer edges meet about 30 ps at tt only when measured from 20 to 80 % (10 to 90 %: 49 ps rise). Faster edges need a larger final stage and more than the 0.15 mA budget.
+- The added delay takes the tt pulse centre at 2.0 GHz past 315 degrees above about code 36 (325 degrees at code 43), which is where the sweep and step windows end, since they open an eighth of a period before the lo_ip edge. Those windows must be moved before sweep_2g0 at tt is trusted again.
 - Not run here: mismatch, an extracted layout, supply and temperature corners other than the three above, codes at 2.0 GHz, and the full interpolator benches.

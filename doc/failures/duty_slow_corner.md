@@ -75,7 +75,37 @@ described above, with the recorded sp, sn and ibc of the run named.
    and 53.76 %. Without the top-level 5 fF as well, 51.11 and 52.06 %.
    Rejected.
 5. First-stage bias resistors 40 and 100 kohm on top of attempt 2, for the
-   rotation (see below).
+   rotation (see below). `signoff sim` of duty_2g0 at ss: 49.28 and
+   49.93 %. Supply at tt 1.255 mA (`signoff sim` of supply, limit 1.7).
+6. Two-stage buffer with wider PMOS devices, 2/5 um at the input (with the
+   balancing load to match) and then also 6/15 um at the output (replays at
+   ss). 47.98 and 49.89 %, then 49.77 and 52.15 %. The spread between the
+   two codes stays near 2 %, because mid still misses the rail at code 43.
+   Rejected.
+7. One inverter stage after the difference stage instead of two, with a
+   three-stage buffer, to keep the number of inversions of the first cut
+   (replay at ss). The single stage could not flip its cross-coupled pair
+   from out2 and out stayed high. Rejected.
+8. Attempt 2 with the output taken from the sn side and a three-stage buffer
+   (0.4/0.8, 1.5/3 and 6/12 um), one stage shorter (replay at ss). 55.92 and
+   54.44 %, because the last comparator stage is ratioed for the other edge.
+   Rejected.
+
+The first cut at tt and ff, in the same scratch copy of the deck, gave
+49.65 and 49.62 % (tt) and 49.88 and 49.86 % (ff). Attempt 2 keeps both
+corners within 0.5 % of 50, and attempt 5 is the design now in
+`circuits/distip_comparator.spice` and `circuits/distip_buffer.spice`.
+
+## Cost
+
+The two added inverters and the larger resistors delay the output. At 2.0
+GHz, band 3, the pulse centre of code 0 moved from 350 to 86 degrees after
+the lo_ip edge at ss (attempt 5), and from 198 to 250 degrees at tt and 107
+to 144 at ff (attempt 2). At tt the centre of code 43 is now at 325 degrees,
+beyond the end of the sweep and step windows, which run from 45 degrees
+before the lo_ip edge to 315 after it. Above about code 36 the 2.0 GHz sweep
+at tt would then read the first cycle after each code change instead of the
+second. The windows belong to the benches and have not been moved here.
 
 ## Rotation at ff
 
