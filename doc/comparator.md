@@ -89,8 +89,9 @@ These figures are from `signoff sim` of the whole interpolator with the DAC arra
 | duty_2g0, ss, codes 0 / 43 | 49.28 / 49.93 % |
 | duty_2g0, tt, codes 0 / 43 (commit a537e56, bias resistors 20 and 50 kohm) | 49.53 / 49.58 % |
 | duty_2g0, ff, codes 0 / 43 (commit a537e56, bias resistors 20 and 50 kohm) | 49.56 / 49.69 % |
-| rotate, ff | 3.75 degrees |
+| rotate, tt / ss / ff | 2.80 / 5.43 / 3.75 degrees |
 | supply, tt | 1.255 mA |
+| startup, tt | 53.9 ns |
 
 The four-stage buffer adds delay. At 2.0 GHz, band 3, the pulse centre of code 0 moved from 350 to 77 degrees after the lo_ip edge at ss, from 198 to 250 at tt and from 107 to 144 at ff (commit a537e56 against the first cut). The larger bias resistors added 9 degrees more at ss.
 

@@ -115,4 +115,10 @@ couplings, which is the part of the bow that the comparator adds at ff (see
 the note Static phase law at held codes). With 40 and 100 kohm, `signoff sim`
 of rotate at ff gave 3.75 degrees against 6, with the code-32 points at
 +2.98, +3.61, +3.75 and +3.60 degrees and the quadrant points within 1.1
-degrees.
+degrees. The same design gave 2.80 degrees at tt and 5.43 at ss, against
+4.29 and 5.08 in CI, so ss lost 0.35 degrees and keeps 0.57 of margin.
+Start-up at tt took 53.9 ns (`signoff sim` of startup, limit 100).
+
+Not run with the final design: the sweep and step benches, the law bench,
+rotation at ss beyond the one run above, start-up at ss and ff, and the
+comparator block testbench.
