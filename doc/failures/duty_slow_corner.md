@@ -64,7 +64,8 @@ described above, with the recorded sp, sn and ibc of the run named.
 2. Buffer as a four-stage taper of 2.5 (0.4/0.8, 1/2, 2.5/5 and 6/12 um),
    with the balancing load on out4_sn resized to the new input. Replay at
    ss 49.25 and 49.81 %. `signoff sim` of duty_2g0: 49.17 and 49.73 % at ss,
-   49.53 and 49.58 % at tt. cmp edges 77.5 and 70 ps, and mid swings from
+   49.53 and 49.58 % at tt, 49.56 and 49.69 % at ff. cmp edges 77.5 and 70
+   ps at ss, and mid swings from
    rail to rail. The rotation at ff was 7.71 degrees (`signoff sim` of
    rotate, against 7.70 in CI), so the change does not touch the law.
 3. Comparator output stages doubled with the two-stage buffer kept (replay
