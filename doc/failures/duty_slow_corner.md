@@ -65,8 +65,7 @@ described above, with the recorded sp, sn and ibc of the run named.
    with the balancing load on out4_sn resized to the new input. Replay at
    ss 49.25 and 49.81 %. `signoff sim` of duty_2g0: 49.17 and 49.73 % at ss,
    49.53 and 49.58 % at tt, 49.56 and 49.69 % at ff. cmp edges 77.5 and 70
-   ps at ss, and mid swings from
-   rail to rail. The rotation at ff was 7.71 degrees (`signoff sim` of
+   ps at ss, and mid swings from rail to rail. The rotation at ff was 7.71 degrees (`signoff sim` of
    rotate, against 7.70 in CI), so the change does not touch the law.
 3. Comparator output stages doubled with the two-stage buffer kept (replay
    at ss). 52.84 and 58.34 %. cmp became faster (82.5 and 64.5 ps) but
