@@ -4,17 +4,17 @@ The comparator (`distip_comparator`) turns the two summing-node waves sp and sn 
 
 ## Design
 
-The first stage is one inverter per summing node, as fixed by finding 3 of the Design review of the architecture. Each input is coupled through its own 50 fF MIM (top plate on sp or sn) to the NMOS gate and to the PMOS gate. The NMOS gate is biased from the diode on ibc through 20 kohm and mirrors four times the 5 uA bias current, which keeps about 0.1 V of overdrive at ss, 1.08 V, −40 °C. The PMOS gate is biased through 50 kohm from the stage output, so the stage settles where the PMOS carries the mirrored current.
+The first stage is one inverter per summing node, as fixed by finding 3 of the Design review of the architecture. Each input is coupled through its own 50 fF MIM (top plate on sp or sn) to the NMOS gate and to the PMOS gate. The NMOS gate is biased from the diode on ibc through 40 kohm and mirrors four times the 5 uA bias current, which keeps about 0.1 V of overdrive at ss, 1.08 V, −40 °C. The PMOS gate is biased through 100 kohm from the stage output, so the stage settles where the PMOS carries the mirrored current.
 
-The bias resistors are small on purpose. With them the first stage is a band-pass from 140–260 MHz to 1.1–1.8 GHz instead of an integrator with its pole near 370 MHz. This shortens the memory of the stage, so the delay depends less on the shape of the summing wave around the crossing (see the code rows below), and the bias recovers from a start-up or a code step within a few ns.
+The bias resistors set a trade between two errors of the phase law. Smaller ones load sp and sn at the LO frequency through the couplings and bow the law near code 32, and larger ones expose the integrating lag of the stage. The first cut used 20 and 50 kohm, which made the first stage a band-pass from 140–260 MHz to 1.1–1.8 GHz. With 40 and 100 kohm the leak is halved, and the rotation error at ff fell from 7.7 to 3.8 degrees (note Output duty cycle at the slow corner).
 
 The first-stage outputs sit one PMOS gate-source voltage below vdd (0.37 V at ss, 0.57 V at tt, 0.77 V at ff), while an inverter trips at 0.54 to 0.68 V. Plain inverters behind the first stage would therefore sit 0.1 to 0.2 V away from their trip points and stop toggling at ss and ff. We compare out1_sp with out1_sn instead, in a PMOS pair biased at that same level, and fold the difference into an NMOS mirror. One such pair per side gives complementary nodes out2_sp and out2_sn.
 
-Two inverter stages follow, each with half-strength cross-coupled inverters between the two sides, which pull the two single-ended edges together and set the duty cycle at cmp. The sn side ends in a copy of the buffer input and route, so both sides see the same load.
+Two inverter stages follow, each with half-strength cross-coupled inverters between the two sides, which pull the two single-ended edges together and set the duty cycle at cmp. The sn side ends in a copy of the buffer input (0.4/0.8 um) and route, so both sides see the same load.
 
-From sp to cmp there are four inversions (first stage, difference stage, two inverters) and the buffer adds two, so out rises when sp − sn rises through zero.
+From sp to cmp there are four inversions (first stage, difference stage, two inverters) and the buffer adds four, so out rises when sp − sn rises through zero.
 
-The buffer drives the LO driver through a 2/4 um inverter and a 6/12 um inverter with two fingers. The 40 fF route to the LO driver is an estimated wire load inside `distip_buffer`, so the level above must not add it again.
+The buffer is a taper of four inverters (0.4/0.8, 1/2, 2.5/5 and 6/12 um, the last with two fingers). The small input keeps the cmp edges fast, because cmp already carries 3 fF of route in the comparator and 5 fF at the top level. With the earlier 2/4 um input, cmp took 90 ps from 20 to 80 % at ss and 2.0 GHz and the output duty reached 55 %. The 40 fF route to the LO driver is an estimated wire load inside `distip_buffer`, so the level above must not add it again.
 
 ## Ports
 
@@ -28,7 +28,7 @@ The buffer drives the LO driver through a 2/4 um inverter and a 6/12 um inverter
 | | out | out | to the PA LO driver, 40 fF route included |
 | | vdd, vss | supply | |
 
-The comparator holds 31 MOS transistors, 5 MIM capacitors, 4 rhigh resistors and 6 estimated wire loads. The buffer holds 4 MOS transistors and 2 wire loads.
+The comparator holds 31 MOS transistors, 5 MIM capacitors, 4 rhigh resistors and 6 estimated wire loads. The buffer holds 8 MOS transistors and 4 wire loads.
 
 ## Testbench
 
@@ -38,7 +38,7 @@ The deck runs the first stage in `.ac`, then 12 ns transients of code 0 at slope
 
 ## Results
 
-Every figure below comes from the schematic, in a run of `benches/comparator_check.sp` at the corner of its column (tt 1.2 V 27 °C, ss 1.08 V −40 °C, ff 1.32 V 85 °C, with the matching resistor and capacitor corners).
+The block testbench has not been rerun since the buffer and the bias resistors changed. The first table below is from the first cut (20 and 50 kohm, two-stage buffer with a 2/4 um input), in a run of `benches/comparator_check.sp` at the corner of its column (schematic, tt 1.2 V 27 °C, ss 1.08 V −40 °C, ff 1.32 V 85 °C, with the matching resistor and capacitor corners).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -75,10 +75,25 @@ Delay to out against code at 1.2 GHz, from the same runs:
 
 Notes on the results:
 
-- At ss and 2.0 GHz the comparator holds its duty cycle within the ±1.5 % allowed in the DISTIP architecture (Budgets) and the buffer moves it by 0.29 %, within its ±1 %.
+- At ss and 2.0 GHz the comparator holds its duty cycle within the ±1.5 % allowed in the DISTIP architecture (Budgets) and the buffer moves it by 0.29 %, within its ±1 %. In the whole core the same first cut gave 52.7 and 55.0 %, because cmp there carries 5 fF more and the comparator bias is a little lower than the ideal 5 uA of this testbench.
 - At tt and 1.2 GHz the comparator draws 232 uA against the 0.25 mA of the current budget, and the buffer 158 uA against 0.15 mA.
 - Without input the op point puts the inverter stages at their trip points, and the comparator then draws 217 uA at tt and 487 uA at ff. This is the idle current with no LO, not the running current.
 - After power-up the output toggles within the first window at 15 ns at every corner. The remaining drift of 1 to 7 ps follows the common mode of the summing nodes, which recovers through the 20 kohm of the bench.
+
+### Whole core
+
+These figures are from `signoff sim` of the whole interpolator with the DAC array extracted and the comparator and buffer as described above (commit 593d9a7).
+
+| Bench, corner | Figure |
+|---|---|
+| duty_2g0, ss, codes 0 / 43 | 49.28 / 49.93 % |
+| duty_2g0, tt, codes 0 / 43 (commit a537e56, bias resistors 20 and 50 kohm) | 49.53 / 49.58 % |
+| duty_2g0, ff, codes 0 / 43 (commit a537e56, bias resistors 20 and 50 kohm) | 49.56 / 49.69 % |
+| rotate, tt / ss / ff | 2.80 / 5.43 / 3.75 degrees |
+| supply, tt | 1.255 mA |
+| startup, tt | 53.9 ns |
+
+The four-stage buffer adds delay. At 2.0 GHz, band 3, the pulse centre of code 0 moved from 350 to 77 degrees after the lo_ip edge at ss, from 198 to 250 at tt and from 107 to 144 at ff (commit a537e56 against the first cut). The larger bias resistors added 9 degrees more at ss.
 
 ## Open points
 
@@ -86,4 +101,5 @@ Notes on the results:
 - The delay changes with code by up to 0.73 ps a code between codes 24 and 40 (0.32 degrees at 1.2 GHz, tt and ss). The step budget of the DISTIP architecture allows 0.10 degrees for this line, which corresponds to a first-stage time constant of 30 ps in a linear model. The first stage meets 30 ps as a unity-gain time constant (12 ps) but not as a band edge (87 to 145 ps), and the difference stage adds its own integrating delay. The sweep benches will show the effect on the largest step.
 - In the interpolator the comparator adds its own error to the static law: against the phase of sp − sn, `out` is 1.5 to 3 degrees early at codes 16 to 24 and 2 to 3 degrees late at codes 48 to 56 (tt, 1.2 GHz, held codes, schematic). The bias resistors trade the two parts of it. Smaller ones load sp and sn at the LO frequency and bow the summing law, larger ones expose the lag of the first stage, and 20 to 40 kohm with 50 to 100 kohm was the best range found. Four times the bias current took about 1 degree off the late error for 0.2 mA. The runs are listed in the note Static phase law at held codes.
 - The buffer edges meet about 30 ps at tt only when measured from 20 to 80 % (10 to 90 %: 49 ps rise). Faster edges need a larger final stage and more than the 0.15 mA budget.
+- The added delay takes the tt pulse centre at 2.0 GHz past 315 degrees above about code 36 (325 degrees at code 43), which is where the sweep and step windows end, since they open an eighth of a period before the lo_ip edge. Those windows must be moved before sweep_2g0 at tt is trusted again.
 - Not run here: mismatch, an extracted layout, supply and temperature corners other than the three above, codes at 2.0 GHz, and the full interpolator benches.
