@@ -32,10 +32,13 @@ tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 
 * SECOND CYCLE AFTER THE STEP, THEN SETTLED
-* Windows open an eighth of a period before the lo_ip edge, as in the sweeps.
+* Windows are aligned on the settled first code, as in the sweeps.
 echo "period $&per" > schedule.txt
 let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
+let start = hold - 2*per - per/8
+let finish = start + per
+echo "align $&start $&finish" >> schedule.txt
 let start = hold + per - per/8
 let finish = start + per
 echo "window 1 $&start $&finish" >> schedule.txt

@@ -29,13 +29,17 @@ wrdata waves.txt v(lo_ip) v(out)
 
 * MEASURED CYCLES
 * Code k moves the units just after the lo_ip edge at hold + 2k.per, and the
-* cycle after that one is measured. Its window opens an eighth of a period
-* before the lo_ip edge, because the output pulse of a code is centred from
-* about -20 degrees (ff) to 290 degrees (2.0 GHz, tt) after that edge, and
-* a window that opened on the edge would split the pulses of ff.
+* cycle after that one is measured. Its window is written to open an eighth
+* of a period before that lo_ip edge. The align window holds the last cycle of
+* code 0, and the measurement moves every window to open 135 degrees before
+* that settled phase, because the output delay spans more than a period over
+* corners and bands at 2.0 GHz.
 echo "period $&per" > schedule.txt
 let threshold = supply/2
 echo "threshold $&threshold" >> schedule.txt
+let start = hold - per - per/8
+let finish = start + per
+echo "align $&start $&finish" >> schedule.txt
 let k = 0
 while k < 64
   let start = hold + (2*k+1)*per - per/8

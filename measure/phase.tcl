@@ -157,6 +157,21 @@ proc phase::read_schedule {path} {
                 set previous $end
                 dict lappend schedule windows [list $label $start $end]
             }
+            align {
+                if {[llength $fields] != 2} {
+                    error "$where: 'align' takes a start and an end"
+                }
+                if {[dict exists $schedule align]} {
+                    error "$where: second 'align' line"
+                }
+                lassign $fields start end
+                set start [number $start $where]
+                set end [number $end $where]
+                if {$end <= $start} {
+                    error "$where: align window ends at or before its start"
+                }
+                dict set schedule align [list $start $end]
+            }
             supply {
                 if {[llength $fields] != 2} {
                     error "$where: 'supply' takes a vector name and a final value"
@@ -189,6 +204,17 @@ proc phase::read_schedule {path} {
 }
 
 # EDGES AND PULSES
+
+# The first pulse centred from START up to, not at, END, so that a pulse
+# centred on the boundary of two windows is read once.
+proc phase::centred {pulses start end} {
+    foreach pulse $pulses {
+        if {[lindex $pulse 0] >= $start && [lindex $pulse 0] < $end} {
+            return $pulse
+        }
+    }
+    return ""
+}
 
 proc phase::crossings {times values threshold} {
     if {[llength $times] != [llength $values]} {
@@ -293,18 +319,29 @@ proc phase::measure {waves schedule args} {
     set rises [rises [crossings $times [vector $waves $refName] $threshold]]
     set outPulses [pulses [crossings $times [vector $waves $sigName] $threshold]]
 
+    # ALIGNMENT
+    # Windows written to open an eighth of a period before their lo_ip edge
+    # move by the settled phase less 90 degrees, so they open 135 degrees
+    # before it. A quadrant sweep then stays inside its windows whatever the
+    # output delay of the corner and band.
+    set shift 0.0
+    if {[dict exists $schedule align]} {
+        lassign [dict get $schedule align] start end
+        set chosen [centred $outPulses $start $end]
+        if {$chosen eq ""} {
+            error "align: no $sigName pulse centred between $start and $end"
+        }
+        set centre [lindex $chosen 0]
+        set settled [angle $centre [reference $rises $centre $period $refName] $period]
+        set shift [expr {($settled - 90.0) / 360.0 * $period}]
+    }
+
     set results {}
     foreach window $windows {
         lassign $window label start end
-        # A window holds the pulses centred from its start up to, not at, its
-        # end, so a pulse centred on the boundary of two windows is read once.
-        set chosen ""
-        foreach pulse $outPulses {
-            if {[lindex $pulse 0] >= $start && [lindex $pulse 0] < $end} {
-                set chosen $pulse
-                break
-            }
-        }
+        set start [expr {$start + $shift}]
+        set end [expr {$end + $shift}]
+        set chosen [centred $outPulses $start $end]
         if {$chosen eq ""} {
             error "window $label: no $sigName pulse centred between $start and $end"
         }

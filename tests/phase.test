@@ -236,6 +236,9 @@ foreach {name text message} {
     2.10 "period -1e-9\nthreshold 0.6\n" "period must be positive"
     2.11 "period 1e-9\nperiod 1e-9\nthreshold 0.6\n" "line 2: second 'period' line"
     2.12 "period 1e-9\nthreshold 0.6\nwindow 0 1e-9\n" "line 3: 'window' takes a label, a start and an end"
+    2.14 "period 1e-9\nthreshold 0.6\nalign 1e-9\n" "line 3: 'align' takes a start and an end"
+    2.15 "period 1e-9\nthreshold 0.6\nalign 1e-9 2e-9\nalign 1e-9 2e-9\n" "line 4: second 'align' line"
+    2.16 "period 1e-9\nthreshold 0.6\nalign 2e-9 1e-9\n" "line 3: align window ends at or before its start"
 } {
     test schedule-$name "schedule error: $message" -body {
         set path [file join [folder schedule-$name] schedule.txt]
@@ -243,6 +246,12 @@ foreach {name text message} {
         phase::read_schedule $path
     } -returnCodes error -match glob -result "*schedule.txt*$message"
 }
+
+test schedule-1.4 {align line} -body {
+    set path [file join [folder schedule-1.4] schedule.txt]
+    cases::write $path "period 1e-9\nthreshold 0.6\nalign 0.875e-9 1.875e-9\nwindow 0 1.875e-9 2.875e-9\n"
+    dict get [phase::read_schedule $path] align
+} -result {8.75e-10 1.875e-9}
 
 test schedule-2.13 {missing file} -body {
     phase::read_schedule [file join $scratch nowhere schedule.txt]
@@ -355,6 +364,51 @@ test measure-1.9 {pulse centred on the end of one window and the start of the ne
     cases::write [file join $folder schedule.txt] "period 1e-9\nthreshold 0.6\nwindow 0 1e-9 2e-9\nwindow 1 2e-9 3e-9\n"
     measure_folder $folder
 } -match near -result {0 0.0 40.0 1 0.0 40.0}
+
+# Output delays past the window end, as with a slow corner at 2.0 GHz. The
+# reference pulse sits in cycle 1 and label k in cycle k + 2; each pulse is
+# given by its delay from the start of its own cycle.
+proc align_case {name reference delays {align 1}} {
+    set folder [folder $name]
+    set period $cases::period
+    set out [list [list [expr {(1 + $reference / 360.0) * $period}] [expr {$period / 2}]]]
+    set schedule "period $period\nthreshold 0.6\n"
+    if {$align} {
+        append schedule "align [expr {0.875 * $period}] [expr {1.875 * $period}]\n"
+    }
+    set cycle 2
+    set label 0
+    foreach delay $delays {
+        lappend out [list [expr {($cycle + $delay / 360.0) * $period}] [expr {$period / 2}]]
+        append schedule "window $label [expr {($cycle - 0.125) * $period}] [expr {($cycle + 0.875) * $period}]\n"
+        incr cycle
+        incr label
+    }
+    set stop [expr {($cycle + 2) * $period}]
+    cases::write_waves [file join $folder waves.txt] $stop [list \
+        v(lo_ip) [list cases::level [cases::train 90 50 0 [expr {$cycle + 2}]]] \
+        v(out) [list cases::level $out]]
+    cases::write [file join $folder schedule.txt] $schedule
+    return $folder
+}
+
+test measure-3.1 {aligned windows read delays past the window end} -body {
+    measure_folder [align_case measure-3.1 300 {300 330 359 380}]
+} -match near -result {0 300.0 50.0 1 330.0 50.0 2 359.0 50.0 3 20.0 50.0}
+
+test measure-3.2 {the same delays in fixed windows leave a window empty} -body {
+    measure_folder [align_case measure-3.2 300 {300 330 359 380} 0]
+} -returnCodes error -result {window 1: no v(out) pulse centred between 2.875e-9 and 3.875e-9}
+
+test measure-3.3 {aligned windows move earlier for a short delay, falling sweep} -body {
+    measure_folder [align_case measure-3.3 95 {95 70 40 10}]
+} -match near -result {0 95.0 50.0 1 70.0 50.0 2 40.0 50.0 3 10.0 50.0}
+
+test measure-3.4 {no pulse in the align window} -body {
+    set folder [align_case measure-3.4 300 {300 330}]
+    cases::write [file join $folder schedule.txt] "period 1e-9\nthreshold 0.6\nalign 0.1e-9 0.2e-9\nwindow 0 1.875e-9 2.875e-9\n"
+    measure_folder $folder
+} -returnCodes error -match glob -result {align: no v(out) pulse centred between 1e-10 and 2e-10}
 
 test measure-2.1 {window with no out pulse} -body {
     set folder [folder measure-2.1]
