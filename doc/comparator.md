@@ -101,5 +101,5 @@ The four-stage buffer adds delay. At 2.0 GHz, band 3, the pulse centre of code 0
 - The delay changes with code by up to 0.73 ps a code between codes 24 and 40 (0.32 degrees at 1.2 GHz, tt and ss). The step budget of the DISTIP architecture allows 0.10 degrees for this line, which corresponds to a first-stage time constant of 30 ps in a linear model. The first stage meets 30 ps as a unity-gain time constant (12 ps) but not as a band edge (87 to 145 ps), and the difference stage adds its own integrating delay. The sweep benches will show the effect on the largest step.
 - In the interpolator the comparator adds its own error to the static law: against the phase of sp − sn, `out` is 1.5 to 3 degrees early at codes 16 to 24 and 2 to 3 degrees late at codes 48 to 56 (tt, 1.2 GHz, held codes, schematic). The bias resistors trade the two parts of it. Smaller ones load sp and sn at the LO frequency and bow the summing law, larger ones expose the lag of the first stage, and 20 to 40 kohm with 50 to 100 kohm was the best range found. Four times the bias current took about 1 degree off the late error for 0.2 mA. The runs are listed in the note Static phase law at held codes.
 - The buffer edges meet about 30 ps at tt only when measured from 20 to 80 % (10 to 90 %: 49 ps rise). Faster edges need a larger final stage and more than the 0.15 mA budget.
-- The added delay takes the tt pulse centre at 2.0 GHz past 315 degrees above about code 36 (325 degrees at code 43), which is where the sweep and step windows end, since they open an eighth of a period before the lo_ip edge. Those windows must be moved before sweep_2g0 at tt is trusted again.
+- The added delay took the tt pulse centre at 2.0 GHz past 315 degrees above about code 36 (325 degrees at code 43), where the sweep and step windows then ended. Those windows are now aligned on the settled phase of the first code (note on split windows at ff).
 - Not run here: mismatch, an extracted layout, supply and temperature corners other than the three above, codes at 2.0 GHz, and the full interpolator benches.

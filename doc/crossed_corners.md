@@ -51,3 +51,25 @@ which every CI run covers.
   (52.6 % at code 43) is closer to the limit than at the other crossings, and
   the locked ss corner, with worst-case passives, misses it (see the pending
   list).
+
+## Headroom after the wider window
+
+The summing loads, the switching pairs and the CMFB reference were changed
+for the headroom rows (note on the common-mode window at ff). The headroom
+bench was rerun at every crossing on that design (commit 403dce3, schematic,
+band 3):
+
+| Corner | Pair margin (mV) | Load margin (mV) | Unit margin (mV) | Common mode (V) |
+|---|---|---|---|---|
+| ff_low | 82.3 | 89.0 | 142.9 | 0.837 |
+| tt_rc_wcs | 134.2 | 170.2 | 220.4 | 0.898 |
+| tt_rc_bcs | 137.3 | 167.1 | 218.5 | 0.900 |
+| ss_rc_bcs | 188.8 | 234.7 | 88.3 | 0.739 |
+| ff_rc_wcs | 88.1 | 104.5 | 356.9 | 1.061 |
+
+Fast devices at 1.08 V and 85 C still miss the pair row by 3 mV at band 3,
+and by 5 mV (pair) and 10 mV (loads) at band 0 in a scratch copy of the
+deck. There the body effect is smaller than at 1.32 V and the window is about
+155 mV against the 170 mV needed. The case stays listed as headroom_crossed.
+The other benches of the table above were not rerun on this design.
+

@@ -32,3 +32,20 @@ that must move this offset too. The measurement itself already read any phase
 from 0 to 360 degrees; tcltest cases with pulses centred just before and
 after a window start, and sweeps through 0 degrees in both directions, now
 cover that.
+
+## Alignment on the settled phase
+
+The four-stage buffer of the duty note added 37 to 96 degrees of delay at
+2.0 GHz, and the output pulse of code 43 at tt came to 325 degrees, past the
+window end. Over corners the pulse centres at 2.0 GHz then span about 390
+degrees (144 degrees at ff, code 0, to 534 degrees at ss, code 63), so no
+window fixed to the lo_ip edge holds every corner. Each sweep and step bench
+now also writes an align window on the last cycle of its first, settled
+code. The measurement reads the phase of that pulse and moves every window by
+that phase less 90 degrees, so each window opens 135 degrees before the
+settled phase and a quadrant of codes sits 45 to 135 degrees inside it at any
+delay. Where the delay exceeds a period the pulse read is that of the first
+cycle after the change instead of the second, which is the stricter reading.
+tcltest cases measure-3.1 to 3.4 cover delays past the window end, a window
+moved earlier, a falling sweep and a missing reference pulse.
+
