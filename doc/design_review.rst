@@ -209,25 +209,43 @@ plan. Each has a design failure note.
        pins without control logic cannot time the move. Out of reach after
        three attempts (note on the residue of a large code step).
      - step_hold and step_hold_down, both pending
-   * - L2. The drawn array puts about 105 fF on each bus against the 20 fF
-       estimate, and the steps grow from 1.75 to 1.88 degrees (schematic
-       array) to 2.05 to 2.16 at 1.2 GHz.
+   * - L2. The drawn array raised the steps at 1.2 GHz from 1.75 to 1.88
+       degrees (schematic array) to 2.05 to 2.16. Its steering gate lines
+       ran to the bottom edge, 7.4 to 24 fF by row, so one unit of each
+       point-symmetric pair moved late; the 105 fF on each bus adds about
+       0.2 degree a step to the static law.
      - serious
-     - None yet. Saturated steering cascodes halve the bus capacitance but
-       need a steering rail that holds the unit drains at 0.17 to 0.2 V over
-       corners (note on the static phase law).
-     - step_1g2, step_1g0, step_2g0, all pending
+     - Gate lines run to the nearer edge on alternate tracks between vss
+       shields (18 to 19 fF each, at most 1.3 fF to another unit). The bus
+       capacitance stays (note on the larger steps with the drawn array).
+     - step_1g2, step_1g0, step_2g0
    * - L3. At ff the switching pair keeps 32 to 40 mV and the loads 55 to
        65 mV above saturation at the DC point, against half the summing
        swing (85 mV), and 21 mV with fast devices at 85 C and 1.08 V.
      - serious
-     - None yet.
-     - headroom_pair and headroom_load, pending; crossed-corner note
+     - Loads of 8u a unit, deep in weak inversion; switching pairs of 6u in
+       1u fingers, whose Vgs − Vdsat at the keep-alive current sets the
+       window; vcmref at 0.54 of the replica Vgs below vdd. Fast devices at
+       1.08 V still leave 82 mV (note on the common-mode window at ff).
+     - headroom_pair and headroom_load; headroom_crossed (pending);
+       crossed-corner note
+   * - L5. At ss and 2.0 GHz the output duty was 52.7 % at code 0 and
+       55.0 % at code 43. The differential path holds 50.15 %; the slow
+       single-ended edges at cmp (95 ps) widen the pulse in the buffer,
+       whose first inverter trips below vdd/2 when cold.
+     - serious
+     - Buffer as a four-stage taper from a small input, and comparator
+       bias resistors of 40 and 100 kohm (less leak of the summing nodes).
+       The taper adds 37 to 96 degrees of output delay at 2.0 GHz, which
+       L4 now absorbs (note on the output duty at the slow corner).
+     - duty_2g0
    * - L4. Measurement windows tied to the lo_ip edge split the pulses at ff,
        where the output sits near 0 degrees.
      - moderate
-     - Each window of the sweeps and step benches opens an eighth of a
-       period before its lo_ip edge, which keeps every output pulse seen
-       (-17 to 287 degrees) at least 28 degrees from the window ends.
-     - sweep_1g2 at ff gives a value; tcltest cases measure-1.7 to 1.9 and
-       sweep-1.6 and 1.7
+     - Each window of the sweeps and step benches is written to open an
+       eighth of a period before its lo_ip edge and is moved to open 135
+       degrees before the settled phase of the bench's first code, which
+       the bench reads in an align window. The output delay spans more than
+       a period over corners at 2.0 GHz.
+     - sweep_1g2 at ff gives a value; tcltest cases measure-1.7 to 1.9,
+       measure-3.1 to 3.4, sweep-1.6 and 1.7
