@@ -13,8 +13,8 @@ xwn_sp gaten_sp vss cparasitic c=2f ; bottom plate and route
 xwp_sp gatep_sp vss cparasitic c=2f
 xrb_sp ibc gaten_sp vss rhigh w=0.5u l=12u ; 40 kohm
 xrf_sp out1_sp gatep_sp vss rhigh w=0.5u l=30u ; 100 kohm
-xmn1_sp out1_sp gaten_sp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirrors 4 x ibc
-xmp1_sp out1_sp gatep_sp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; self-biased to the mirrored current
+xmn1_sp out1_sp gaten_sp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; mirrors 8 x ibc, less lag at 2 GHz
+xmp1_sp out1_sp gatep_sp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; self-biased to the mirrored current
 
 * FIRST STAGE, SN SIDE
 xcn_sn sn gaten_sn cap_cmim w=5.8u l=5.8u
@@ -23,8 +23,8 @@ xwn_sn gaten_sn vss cparasitic c=2f
 xwp_sn gatep_sn vss cparasitic c=2f
 xrb_sn ibc gaten_sn vss rhigh w=0.5u l=12u
 xrf_sn out1_sn gatep_sn vss rhigh w=0.5u l=30u
-xmn1_sn out1_sn gaten_sn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp1_sn out1_sn gatep_sn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmn1_sn out1_sn gaten_sn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xmp1_sn out1_sn gatep_sn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
 
 * DIFFERENCE STAGES
 * out1_sp and out1_sn sit one PMOS gate-source voltage below vdd, which misses an inverter trip point
