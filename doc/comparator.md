@@ -6,7 +6,7 @@ The comparator (`distip_comparator`) turns the two summing-node waves sp and sn 
 
 The first stage is one inverter per summing node, as fixed by finding 3 of the Design review of the architecture. Each input is coupled through its own 50 fF MIM (top plate on sp or sn) to the NMOS gate and to the PMOS gate. The NMOS gate is biased from the diode on ibc through 40 kohm and mirrors eight times the 5 uA bias current in two fingers of 2 um, which keeps about 0.1 V of overdrive at ss, 1.08 V, −40 °C. The PMOS gate is biased through 100 kohm from the stage output, so the stage settles where the PMOS carries the mirrored current.
 
-The first stage first ran at four times ibc. Doubling it took the largest step of sweep_2g0 at tt from 2.33 to 2.19 degrees and of sweep_1g2 at ss from 1.98 to 1.78, for about 40 uA (single `signoff sim` runs of commit 1d60d3f with and without the change, DAC array extracted). duty_2g0 at ss gave 49.08 and 49.58 % with it.
+The first stage first ran at four times ibc. Doubling it took the largest step of sweep_2g0 at tt from 2.33 to 2.19 degrees and of sweep_1g2 at ss from 1.98 to 1.78, but at ff from 1.86 to 1.93, for about 40 uA (single `signoff sim` runs of commit 1d60d3f with and without the change, DAC array extracted, before the junction areas of the new fingers were corrected). The CI run of commit 161dc7c, with the corrected areas, gave 2.29 degrees for sweep_2g0, 1.77, 1.81 and 1.93 for sweep_1g2 at tt, ss and ff, and 49.06 and 49.44 % for duty_2g0 at ss.
 
 The bias resistors set a trade between two errors of the phase law. Smaller ones load sp and sn at the LO frequency through the couplings and bow the law near code 32, and larger ones expose the integrating lag of the stage. The first cut used 20 and 50 kohm, which made the first stage a band-pass from 140–260 MHz to 1.1–1.8 GHz. With 40 and 100 kohm the leak is halved, and the rotation error at ff fell from 7.7 to 3.8 degrees (note Output duty cycle at the slow corner).
 

@@ -116,6 +116,12 @@ Its findings are in the design review (comparator input). It was not built.
 | 2 | Four-stage decoder with equal paths, units moved 20 to 30 ps from the best instant (lead 132 ps at every corner) | CI run of commit 02b00c2, extracted | 2.34 / 2.07 / 3.76 | pulse dropped at tt and ss, 26.2 at ff |
 | 3 | Comparator that keeps the summing offset (ideal stand-in, scratch) | step_hold at tt, extracted | −3.38 at tt | not run |
 
+The later changes to the array, the summing core and the comparator moved
+these figures without a change of cause. The CI run of commit 161dc7c gave
+3.00, 6.15 and 2.93 degrees for step_hold at tt, ss and ff, and for
+step_hold_down 22.5 at tt, 21.9 at ff and no output pulse in the second cycle
+at ss.
+
 The scan of move instants above, which is a measurement and not an attempt,
 puts the best instant 61 ps after the lo_ip edge at ff and 180 ps at ss, with
 0.11 to 0.21 degrees per ps around it. With the AC-coupled comparator a

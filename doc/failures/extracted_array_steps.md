@@ -176,3 +176,13 @@ gives the floorplan, the ports and the checks.
 - The heavier gate lines (18 fF against the 2 fF estimate) move each unit
   later than the decoder note assumes. The step benches, which move 43 units
   at once, were not rerun.
+
+## Whole run
+
+With the shielded gate lines, the wider common-mode window, the four-stage
+buffer and the comparator first stage at eight times ibc, the CI run of
+commit 161dc7c gave a largest step of 1.77 degrees at tt, 1.81 at ss and
+1.93 at ff (code 7) for sweep_1g2, 1.94 for sweep_1g0 and 2.29 for
+sweep_2g0. The step into code 7 at ff is the one left over the limit, in the
+codes whose moves the gate lines delay most.
+
