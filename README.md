@@ -37,44 +37,55 @@ buffer drives the PA LO driver.
 
 ## Results
 
-The figures below come from the CI runs of commits d07a0a5 and 02b00c2
-(`.ci/run` in a fresh clone). The DAC unit array is drawn and extracted
-(capacitance) in every bench of the whole interpolator, and with wire
-resistance in the array's own row. Every other block is simulated from its
-SPICE schematic, and the real-number model is not built yet. Rows not met
-stand in signoff/pending with their causes.
+The figures below come from the CI run of commit 161dc7c (`.ci/run` in a
+fresh clone). The DAC unit array is drawn and extracted (capacitance) in every
+bench of the whole interpolator, and with wire resistance in the array's own
+row. Every other block is simulated from its SPICE schematic, and the
+real-number model is not built yet. Rows not met stand in signoff/pending with
+their causes.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Largest step, 1.2 GHz, band 1 | 1.9 deg | 2.05 | 2.14 | 2.11 | extracted array, sweep_1g2 |
-| Largest step, 1.0 GHz, band 0 | 2.1 deg | 2.15 | | | extracted array, sweep_1g0 |
-| Largest step, 2.0 GHz, band 3 | 2.1 deg | 2.81 | | | extracted array, sweep_2g0 |
-| Duty cycle, 2.0 GHz, codes 0 and 43 held | 47 to 53 % | | 52.7, 55.0 | | extracted array, duty_2g0 |
-| Supply current, 1.2 GHz, code 43 | 1.7 mA | 1.25 | | | extracted array, supply |
-| Rotation error, k = 0 and 32 of each quadrant | 6 deg | 4.29 | 5.08 | 7.70 | extracted array, rotate |
-| CMFB phase margin | 45 deg | 104.7 | 97.5 | 115.3 | extracted array, cmfb |
-| CMFB common-mode error | 50 mV | 26.0 | 24.4 | 25.9 | extracted array, cmfb |
-| Common-mode step, settling to 5 mV | 16.7 ns | 1.7 | 0.8 | 1.7 | extracted array, cmfb_step |
-| Common-mode step, lasting shift | 50 mV | -34.0 | -32.3 | -34.1 | extracted array, cmfb_step |
-| Start-up settling | 100 ns | 49.6 | 58.2 | 40.3 | extracted array, startup |
-| Step and hold, 0 to 43 | 0.14 deg | 2.34 | 2.07 | 3.76 | extracted array, step_hold |
-| Step and hold, 63 to 0 | 0.14 deg | pulse dropped | pulse dropped | 26.2 | extracted array, step_hold_down |
-| Headroom of the switching pair, bands 0 and 3 | 85 mV | | 154.8, 147.8 | 40.2, 31.7 | extracted array, headroom |
-| Headroom of the PMOS loads, bands 0 and 3 | 85 mV | | 191.9, 195.4 | 54.9, 65.1 | extracted array, headroom |
-| Headroom of the unit sources, bands 0 and 3 | 50 mV | | 240.3, 160.5 | 531.6, 427.9 | extracted array, headroom |
-| Unit-current spread, 12 samples | 3 % | 1.75 to 2.17 | | | extracted array with wire resistance, dac_units |
+| Largest step, 1.2 GHz, band 1 | 1.9 deg | 1.77 | 1.81 | 1.93 | extracted array, sweep_1g2 |
+| Largest step, 1.0 GHz, band 0 | 2.1 deg | 1.94 | | | extracted array, sweep_1g0 |
+| Largest step, 2.0 GHz, band 3 | 2.1 deg | 2.29 | | | extracted array, sweep_2g0 |
+| Duty cycle, 2.0 GHz, codes 0 and 43 held | 47 to 53 % | | 49.06, 49.44 | | extracted array, duty_2g0 |
+| Supply current, 1.2 GHz, code 43 | 1.7 mA | 1.12 | | | extracted array, supply |
+| Rotation error, k = 0 and 32 of each quadrant | 6 deg | 3.12 | 4.51 | 4.02 | extracted array, rotate |
+| CMFB phase margin | 45 deg | 114.5 | 108.4 | 122.5 | extracted array, cmfb |
+| CMFB common-mode error | 50 mV | 1.5 | 1.9 | 7.4 | extracted array, cmfb |
+| Common-mode step, settling to 5 mV | 16.7 ns | 2.5 | 0 | 4.2 | extracted array, cmfb_step |
+| Common-mode step, lasting shift | 50 mV | -35.4 | -14.2 | -38.5 | extracted array, cmfb_step |
+| Start-up settling | 100 ns | 58.0 | 64.1 | 49.5 | extracted array, startup |
+| Step and hold, 0 to 43 | 0.14 deg | 3.00 | 6.15 | 2.93 | extracted array, step_hold |
+| Step and hold, 63 to 0 | 0.14 deg | 22.5 | pulse dropped | 21.9 | extracted array, step_hold_down |
+| Headroom of the switching pair, bands 0 and 3 | 85 mV | | 187.9, 186.0 | 89.1, 91.2 | extracted array, headroom |
+| Headroom of the PMOS loads, bands 0 and 3 | 85 mV | | 226.6, 237.2 | 87.1, 101.7 | extracted array, headroom |
+| Headroom of the unit sources, bands 0 and 3 | 50 mV | | 190.8, 97.6 | 471.5, 352.3 | extracted array, headroom |
+| Unit-current spread, 12 samples | 3 % | 1.63 to 2.07 | | | extracted array with wire resistance, dac_units |
 | Largest step with mismatch | 2.1 deg | not built | | | model |
 | HD3 reduction | 30 dB | not built | | | model |
 | Model against transistors | 0.7 deg | not built | | | model |
 
 The array passes its own sign-off (DRC, LVS, extraction, unit spread and the
-planted layout fault). Of the interpolator's rows, the supply current, the
-rotation at tt, the CMFB rows, the common-mode step and the start-up are met.
-The largest steps grew when the drawn array replaced the schematic one (1.75
-to 1.88 degrees at 1.2 GHz with the schematic array), the step rows are held
-back by the AC-coupled comparator, and the pair has too little headroom at
-ff. The design failure notes in doc/failures/ give the causes, and
-doc/crossed_corners.md the runs outside the locked corners.
+planted layout fault). Of the interpolator's rows, 13 of 20 are met: the
+largest step at 1.0 GHz, the duty cycle, the supply current, the rotation at
+every corner, the CMFB rows, the common-mode step, the start-up and the
+headroom rows. Three rows stay unmet after at least three recorded attempts
+each, with their best figures:
+
+- Largest step at 1.2 GHz, 1.93 degrees at ff (code 7). The attempts were four
+  routings of the array's gate lines and a faster comparator first stage (note
+  on the larger steps with the drawn array).
+- Largest step at 2.0 GHz, 2.29 degrees at tt, in the bow of the static law
+  (note on the largest step at 2.0 GHz).
+- The own step-and-hold rows. A large code step must move its units within
+  about 0.7 ps of the best instant, and static code pins cannot time that
+  (note on the residue of a large code step, design review C1 to C6).
+
+Fast devices at 1.08 V and 85 C, a crossing outside the locked corners, leave
+the pair 82 mV against 85 (crossed-corner note). The design failure notes in
+doc/failures/ give the causes and the attempts.
 
 ## Set-up
 

@@ -36,3 +36,9 @@ not separated what else changed the step count.
 Not run in CI: law_1g2, the held-code law (no row uses it; about 9.5 minutes
 a corner on one core with `signoff sim`), and the crossed corners (see the
 crossed-corner note).
+
+The CI run of commit 161dc7c, with the shielded gate lines, the wider summing
+loads and the four-stage buffer, took 37 minutes of wall time and 248 minutes
+of user CPU time, and its spec check 1971 s. The table above was not redone
+for it.
+
