@@ -140,3 +140,29 @@ its miss is static.
 - With vsteer on a bias rail instead of vdd, the decoder draws its switching
   charge from that rail, and units leave bus A much later at low vsteer. No
   bench was run that way.
+
+## Held codes against the sweep, commit 161dc7c
+
+law_1g2 (`signoff sim` at tt and ss, DAC array extracted) holds each code from
+its own operating point with kit inverters in place of the decoder. Its
+phases at codes 0, 8 and 32 against the sweep_1g2 phases of the CI run of the
+same commit (degrees):
+
+| Corner | Code | Held | Sweep | Sweep − held |
+|---|---|---|---|---|
+| tt | 0 | 70.020 | 70.035 | +0.015 |
+| tt | 8 | 82.032 | 82.005 | −0.027 |
+| tt | 32 | 117.995 | 117.817 | −0.178 |
+| ss | 0 | 186.028 | 185.980 | −0.048 |
+| ss | 8 | 198.273 | 197.967 | −0.306 |
+| ss | 32 | 234.856 | 234.205 | −0.651 |
+
+Code 63 had not been reached when this was written, and the runs were stopped.
+The sweep reads late against the held codes by up to 0.18 degree at tt and
+0.65 at ss, more than the 0.14 degree aimed at. Part of it can be the decoder,
+which the held codes leave out (0.1 to 0.25 degree between held codes with and
+without it at commit ab2b6a4). The rest is the residue of the code changes,
+which decays over about four steps of a sweep, so the sweep lags a
+steadily rising law. The largest steps do not come from this lag, because it
+is nearly the same from one code to the next, but the agreement asked for is
+not met.
