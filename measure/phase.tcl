@@ -110,6 +110,15 @@ proc phase::vector {waves name} {
 
 # SCHEDULE
 
+proc phase::span {start end where name} {
+    set start [number $start $where]
+    set end [number $end $where]
+    if {$end <= $start} {
+        error "$where: $name ends at or before its start"
+    }
+    return [list $start $end]
+}
+
 proc phase::read_schedule {path} {
     set schedule [dict create windows {}]
     set previous -Inf
@@ -146,11 +155,7 @@ proc phase::read_schedule {path} {
                     error "$where: window label '$label' is not an integer"
                 }
                 set label [scan $label %d]
-                set start [number $start $where]
-                set end [number $end $where]
-                if {$end <= $start} {
-                    error "$where: window $label ends at or before its start"
-                }
+                lassign [span $start $end $where "window $label"] start end
                 if {$start < $previous} {
                     error "$where: window $label starts before the previous window ends"
                 }
@@ -164,13 +169,7 @@ proc phase::read_schedule {path} {
                 if {[dict exists $schedule align]} {
                     error "$where: second 'align' line"
                 }
-                lassign $fields start end
-                set start [number $start $where]
-                set end [number $end $where]
-                if {$end <= $start} {
-                    error "$where: align window ends at or before its start"
-                }
-                dict set schedule align [list $start $end]
+                dict set schedule align [span {*}$fields $where "align window"]
             }
             supply {
                 if {[llength $fields] != 2} {
