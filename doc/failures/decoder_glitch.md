@@ -160,7 +160,7 @@ same commit (degrees):
 Code 63 had not been reached when this was written, and the runs were stopped.
 The sweep reads late against the held codes by up to 0.18 degree at tt and
 0.65 at ss, more than the 0.14 degree aimed at. Part of it can be the decoder,
-which the held codes leave out (0.1 to 0.25 degree between held codes with and
+which the held codes leave out (up to 0.25 degree between held codes with and
 without it at commit ab2b6a4). The rest is the residue of the code changes,
 which decays over about four steps of a sweep, so the sweep lags a
 steadily rising law. The largest steps do not come from this lag, because it
