@@ -101,7 +101,9 @@ every configuration in signoff/: signoff/distip.toml judges the whole
 interpolator (kind models, with the drawn array extracted) and
 signoff/distip_dac.toml the array alone (kind analog: DRC, LVS, extraction and
 its unit-current spread). `tclsh benches/crossed.tcl BENCH CORNER` runs a bench
-outside the locked corners.
+outside the locked corners, and `signoff sim signoff/distip.toml hold_1g2
+--corner tt --at code=0,32,63` reads the settled phase and duty of held codes
+through the decoder.
 
 The sign-off command `signoff` is a required tool, installed with the machine
 image together with ngspice 45, Magic and the IHP SG13G2 PDK under

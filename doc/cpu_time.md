@@ -34,8 +34,9 @@ to 23 % faster; the decoder now has 574 transistors against 604, and we have
 not separated what else changed the step count.
 
 Not run in CI: law_1g2, the held-code law (no row uses it; about 9.5 minutes
-a corner on one core with `signoff sim`), and the crossed corners (see the
-crossed-corner note).
+a corner on one core with `signoff sim`), hold_1g2, one held code through the
+decoder for 80 ns (12 to 14 minutes a run with twelve runs sharing the eight
+cores), and the crossed corners (see the crossed-corner note).
 
 The CI run of commit 161dc7c, with the shielded gate lines, the wider summing
 loads and the four-stage buffer, took 37 minutes of wall time and 248 minutes

@@ -73,3 +73,26 @@ deck. There the body effect is smaller than at 1.32 V and the window is about
 155 mV against the 170 mV needed. The case stays listed as headroom_crossed.
 The other benches of the table above were not rerun on this design.
 
+## Rerun on the present design
+
+Every bench of the first table was run again at every crossing on commit
+93fdd6a (the circuits of commit 161dc7c, DAC as its schematic), with the same
+script:
+
+| Bench, figure | Limit | ff_low | tt_rc_wcs | tt_rc_bcs | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|---|---|
+| dac_units, mean unit current (uA) | | 3.83 | 3.64 | 3.69 | 3.50 | 3.78 |
+| cmfb, phase margin (deg) | at least 45 | 123.7 | 112.2 | 118.0 | 113.6 | 116.8 |
+| cmfb, common-mode error (mV) | at most 50 | 9.5 | 1.8 | 1.1 | 2.5 | 8.3 |
+| headroom band 3, pair margin (mV) | at least 85 | 82.3 | 134.2 | 137.3 | 188.8 | 88.1 |
+| headroom band 3, load margin (mV) | at least 85 | 89.0 | 170.2 | 167.1 | 234.7 | 104.5 |
+| headroom band 3, unit margin (mV) | at least 50 | 142.9 | 220.4 | 218.5 | 88.3 | 356.9 |
+| supply, code 43 (mA) | 1.7 at tt | 1.08 | 1.13 | 1.11 | 0.98 | 1.27 |
+| duty_2g0, code 0 held (%) | 47 to 53 | 49.59 | 49.57 | 49.49 | 49.27 | 49.63 |
+| duty_2g0, code 43 held (%) | 47 to 53 | 49.61 | 49.34 | 49.58 | 49.31 | 49.71 |
+
+The pair headroom with fast devices at 1.08 V and 85 C (82.3 mV against 85) is
+still the one miss, and stays listed as headroom_crossed. Every other figure
+is within its limit at every crossing, and the duty at 2.0 GHz now sits within
+0.8 % of 50 % at all of them.
+

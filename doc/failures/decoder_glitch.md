@@ -158,6 +158,9 @@ same commit (degrees):
 | ss | 32 | 234.856 | 234.205 | −0.651 |
 
 Code 63 had not been reached when this was written, and the runs were stopped.
+The comparison was repeated with the decoder in place, codes held for 80 ns
+and code 63 included. It is in the note on the sweep phase against held codes,
+with the runs that followed the code changes cycle by cycle.
 The sweep reads late against the held codes by up to 0.18 degree at tt and
 0.65 at ss, more than the 0.14 degree aimed at. Part of it can be the decoder,
 which the held codes leave out (up to 0.25 degree between held codes with and
