@@ -5,13 +5,16 @@ DISTIP duty cycle at codes 0 and 43 held, 2.0 GHz, band 3
 .param freq=2.0e9 per={1/freq}
 .param bandbit0=1 bandbit1=1
 .param rampfrom=1
-.param hold=40n
+.param hold=60n settle=40n
+* The first code is held 60 ns from the operating point, because at ss the
+* phase still moves by about 0.13 degree between 40 and 50 ns.
 .csparam per={per}
 .csparam hold={hold}
+.csparam settle={settle}
 .csparam supply={vdd}
 .include benches/drive.spice
 
-* CODE 0, THEN 43 AFTER ONE HOLD
+* CODE 0, THEN 43
 vc cb 0 pulse({vdd} 0 {hold-lead} 40p 40p 1 2)
 xi0 code0 cb vdrv 0 sg13g2_inv_8
 xi1 code1 cb vdrv 0 sg13g2_inv_8
@@ -27,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lo_ip) v(out)
-let stop = 2*hold + per/2
+let stop = hold + settle + per/2
 tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 
@@ -38,7 +41,7 @@ echo "threshold $&threshold" >> schedule.txt
 let start = hold - 2*per
 let finish = start + per
 echo "window 0 $&start $&finish" >> schedule.txt
-let start = 2*hold - per
+let start = hold + settle - per
 let finish = start + per
 echo "window 43 $&start $&finish" >> schedule.txt
 .endc

@@ -5,9 +5,12 @@ DISTIP phase two cycles after a code step from 63 to 0 against the settled phase
 .param freq=1.2e9 per={1/freq}
 .param bandbit0=1 bandbit1=0
 .param rampfrom=1
-.param hold=40n
+.param hold=60n settle=40n
+* The first code is held 60 ns from the operating point, because at ss the
+* phase still moves by about 0.13 degree between 40 and 50 ns.
 .csparam per={per}
 .csparam hold={hold}
+.csparam settle={settle}
 .csparam supply={vdd}
 .include benches/drive.spice
 
@@ -27,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lo_ip) v(out)
-let stop = 2*hold + per
+let stop = hold + settle + per
 tran 10p $&stop
 wrdata waves.txt v(lo_ip) v(out)
 
@@ -42,7 +45,7 @@ echo "align $&start $&finish" >> schedule.txt
 let start = hold + per - per/8
 let finish = start + per
 echo "window 1 $&start $&finish" >> schedule.txt
-let start = 2*hold - per - per/8
+let start = hold + settle - per - per/8
 let finish = start + per
 echo "window 2 $&start $&finish" >> schedule.txt
 .endc

@@ -23,7 +23,8 @@ First review
        by about 5 codes (largest step 2.7 degrees).
      - serious
      - The phase is the centre of the out pulse. Sweeps hold code 0 for
-       40 ns and measure the second cycle after each change. The units move
+       40 ns (60 ns at 1.2 GHz, which runs at ss) and measure the second
+       cycle after each change. The units move
        20 to 30 ps from the instant where the old and new summing waves
        cross, with one pin timing for every corner (note on the decoder and
        code-change timing). Duty is taken at held codes. Finding L1 below

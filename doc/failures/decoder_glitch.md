@@ -63,7 +63,10 @@ joins bus A about 95 ps after the edge at tt, 200 ps at ss and 40 ps at ff,
 about 20 to 30 ps off the best instant. A sweep holds code 0 for 40 ns
 (5 R.C_s at 1.0 GHz) and then changes the code every two periods. The step
 benches hold the first code for 40 ns, step, and hold the new code for 40 ns.
-duty_2g0 holds codes 0 and 43 for 40 ns each.
+duty_2g0 holds codes 0 and 43 for 40 ns each. Since the runs of the note on
+the sweep phase against held codes, the benches that run at ss (sweep_1g2,
+the step benches and duty_2g0) hold their first code for 60 ns, because at ss
+the phase still moves by about 0.13 degree between 40 and 50 ns.
 
 ## Row boundaries
 

@@ -29,8 +29,13 @@ array (degrees):
 
 At ss the phase still moves after 40 ns from the operating point. A run of
 code 63 held for 160 ns read 275.526 at 40 ns and 275.395 from 50 ns on, so
-the bench holds for 80 ns. The sweep holds code 0 for 40 ns, and at ss its
-first code reads 0.066 degree off the settled phase. The first held-code
+the bench holds for 80 ns. The sweep held code 0 for 40 ns, and at ss its
+first code read 0.066 degree off the settled phase. With code 0 held for
+60 ns (sweep_1g2 at ss, `--at hold=60n`) code 0 reads 185.914, the held phase,
+the first three steps grow by 0.01 to 0.03 degree (the largest step from
+1.813 to 1.825 at code 3), and every code from 8 on reads within 0.003 degree
+of the 40 ns run. sweep_1g2, step_hold, step_hold_down and duty_2g0, the
+benches that run at ss, now hold their first code for 60 ns. The first held-code
 comparison, in the decoder note, used 40 ns and no decoder. Its figures at tt
 agree with the table above within 0.02 degree, and at ss within 0.13.
 
