@@ -37,7 +37,7 @@ buffer drives the PA LO driver.
 
 ## Results
 
-The figures below come from the CI run of commit 161dc7c (`.ci/run` in a
+The figures below come from the CI run of commit f216d24 (`.ci/run` in a
 fresh clone). The DAC unit array is drawn and extracted (capacitance) in every
 bench of the whole interpolator, and with wire resistance in the array's own
 row. Every other block is simulated from its SPICE schematic, and the
@@ -46,7 +46,7 @@ their causes.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Largest step, 1.2 GHz, band 1 | 1.9 deg | 1.77 | 1.81 | 1.93 | extracted array, sweep_1g2 |
+| Largest step, 1.2 GHz, band 1 | 1.9 deg | 1.77 | 1.82 | 1.93 | extracted array, sweep_1g2 |
 | Largest step, 1.0 GHz, band 0 | 2.1 deg | 1.94 | | | extracted array, sweep_1g0 |
 | Largest step, 2.0 GHz, band 3 | 2.1 deg | 2.29 | | | extracted array, sweep_2g0 |
 | Duty cycle, 2.0 GHz, codes 0 and 43 held | 47 to 53 % | | 49.06, 49.44 | | extracted array, duty_2g0 |
@@ -57,8 +57,8 @@ their causes.
 | Common-mode step, settling to 5 mV | 16.7 ns | 2.5 | 0 | 4.2 | extracted array, cmfb_step |
 | Common-mode step, lasting shift | 50 mV | -35.4 | -14.2 | -38.5 | extracted array, cmfb_step |
 | Start-up settling | 100 ns | 58.0 | 64.1 | 49.5 | extracted array, startup |
-| Step and hold, 0 to 43 | 0.14 deg | 3.00 | 6.15 | 2.93 | extracted array, step_hold |
-| Step and hold, 63 to 0 | 0.14 deg | 22.5 | pulse dropped | 21.9 | extracted array, step_hold_down |
+| Step and hold, 0 to 43 | 0.14 deg | 3.02 | 6.24 | 2.94 | extracted array, step_hold |
+| Step and hold, 63 to 0 | 0.14 deg | 22.5 | pulse dropped | 22.1 | extracted array, step_hold_down |
 | Headroom of the switching pair, bands 0 and 3 | 85 mV | | 187.9, 186.0 | 89.1, 91.2 | extracted array, headroom |
 | Headroom of the PMOS loads, bands 0 and 3 | 85 mV | | 226.6, 237.2 | 87.1, 101.7 | extracted array, headroom |
 | Headroom of the unit sources, bands 0 and 3 | 50 mV | | 190.8, 97.6 | 471.5, 352.3 | extracted array, headroom |
@@ -83,8 +83,11 @@ each, with their best figures:
   about 0.7 ps of the best instant, and static code pins cannot time that
   (note on the residue of a large code step, design review C1 to C6).
 
-Fast devices at 1.08 V and 85 C, a crossing outside the locked corners, leave
-the pair 82 mV against 85 (crossed-corner note). The design failure notes in
+The sweep at 1.2 GHz reads below the settled phase of held codes by up to
+0.55 degree at tt and 0.71 at ss (code 63), against the aim of 0.14 for the
+code-change path, after three recorded attempts (note on the sweep phase
+against held codes). Fast devices at 1.08 V and 85 C, a crossing outside the
+locked corners, leave the pair 82 mV against 85 (crossed-corner note). The design failure notes in
 doc/failures/ give the causes and the attempts.
 
 ## Set-up

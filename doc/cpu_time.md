@@ -43,3 +43,30 @@ loads and the four-stage buffer, took 37 minutes of wall time and 248 minutes
 of user CPU time, and its spec check 1971 s. The table above was not redone
 for it.
 
+The CI run of commit f216d24, in which sweep_1g2, the step benches and
+duty_2g0 hold their first code for 60 ns, took 49.7 minutes of wall time and
+334 minutes of user CPU time, against the 45 minutes asked. Its spec check took
+2614 s. The runs of that check add up to 310 minutes (time stamps of each run's
+deck and log). By the run lengths, the longer holds cost about 27 CPU minutes,
+which leaves about 59 of the 86 more than the run of commit 161dc7c
+unexplained. The run times of that earlier run were not kept, so the two
+cannot be compared bench by bench. The benches start in the order of the
+configuration. The sweeps, supply, rotate and duty_2g0 started first, and the last
+step_hold_down run started 31 minutes in and ended the check 12 minutes
+later. A longest-first order would shorten the check by about 3 minutes,
+which is not enough on its own.
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| sweep_1g2 | 1469 | 1314 | 1508 |
+| sweep_1g0 | 1339 | | |
+| sweep_2g0 | 978 | | |
+| rotate | 752 | 634 | 745 |
+| startup | 1023 | 919 | 1019 |
+| step_hold | 858 | 758 | 833 |
+| step_hold_down | 844 | 733 | 734 |
+| cmfb_step | 336 | 291 | 317 |
+| duty_2g0 | | 863 | |
+| supply | 321 | | |
+| cmfb | 9 | 13 | 8 |
+
