@@ -56,6 +56,13 @@ step_hold_down run started 31 minutes in and ended the check 12 minutes
 later. A longest-first order would shorten the check by about 3 minutes,
 which is not enough on its own.
 
+For the next CI run (commit 54b21e9) the benches of signoff/distip.toml were
+listed longest first and the Makefile ran the two configurations side by side.
+The runs still started in the order of the specification rows, with the own
+rows last, so the bench order changed nothing. The bench order was left as it
+is. The side-by-side run of the array's check is kept. That CI run took
+55.3 minutes of wall time and 378 minutes of user CPU time.
+
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
 | sweep_1g2 | 1469 | 1314 | 1508 |

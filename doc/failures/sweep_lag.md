@@ -61,14 +61,15 @@ and cycle 2 is the one the sweep reads (degrees):
 - The frozen sweeps end on the held phase (within 0.04 degree; code 63 at tt
   wanders by about ±0.03 degree from cycle to cycle).
 - Most of the deficit goes within one or two cycles. It falls by a factor of
-  three to five from cycle 2 to cycle 3, which is the memory of the AC-coupled
-  comparator input (about 1 ns) acting on the summing offset that a moved unit
-  leaves (see the note on the residue of a large code step).
-- At code 63 a slower part follows, about 0.17 degree at tt and 0.3 at ss,
-  which settles over about ten cycles. At code 63 bus B carries one unit and
-  its keep-alive source, and a bus node with so little current settles slowly
-  after a unit leaves it. That cause is likely but not confirmed, because
-  these runs did not save the bus nodes.
+  two to four from cycle 2 to cycle 3. The note on the residue of a large code
+  step puts so fast a decay down to the AC-coupled comparator input, which
+  forgets a summing offset within about 1 ns. Attempt 3 below bears that out
+  at code 32 but not at code 63.
+- At code 63 a slower part follows, about 0.2 degree at tt and 0.3 at ss,
+  which settles over about ten cycles. At code 63 bus B carries one unit
+  besides its keep-alive source of five, and a bus node with so little
+  current settles slowly after a unit leaves it. That cause is likely but not
+  confirmed, because these runs did not save the bus nodes.
 - The deficit of one step, read as the difference of the frozen deficits two
   cycles apart, is about 0.16 degree at code 32 at tt, 14 % of the step.
 
@@ -102,16 +103,17 @@ not compared, because held codes at ss were not run for these copies:
 | 40 and 100 kohm (as built) | −0.006 | −0.193 | −0.550 | 1.77 / 1.81 |
 | about 80 and 200 kohm | +0.070 | −0.064 | −0.604 | 1.80 / 1.81 |
 
-A longer memory of the comparator input halves the lag at code 32 and leaves
-code 63 where it was. Both copies raise the largest step, so the resistors
+A longer memory of the comparator input cuts the lag at code 32 to a third and
+leaves code 63 where it was. Both copies raise the largest step, so the resistors
 stay as built.
 
 ## Where the units move against the summing crossing
 
 A short run at tt (held code from the operating point, one step at 10 ns, the
 steering gates and summing nodes saved, scratch deck) shows where the moved
-unit switches against the zero crossing of sp − sn in the same cycle, both
-read after the lo_ip crossing at the core (ps):
+unit switches against the last falling zero crossing of sp − sn before it,
+both read after the lo_ip crossing at the core (ps). The core had run 10 ns
+from the operating point, so its phase was not yet settled:
 
 | Step | Unit moves | sp − sn crosses |
 |---|---|---|
@@ -119,7 +121,7 @@ read after the lo_ip crossing at the core (ps):
 | 31 to 32 | 106 | 9 |
 | 62 to 63 | 114 | 103 |
 
-The units move at about the same instant at every code, as designed, but the
+The units move within 25 ps of each other at every code, as designed, but the
 summing crossing follows the code through the quadrant, and at code 63 the
 unit moves 11 ps after it. The lag grows as the two come together, which is
 consistent with the cycle-2 deficit of the table above, though this run does
@@ -131,6 +133,6 @@ The aim is not met after three recorded attempts, and it stands in
 signoff/pending as sweep_settling with its best figures. The largest-step rows
 are taken from the same sweeps. The lag grows by 0.36 degree over the 31 codes
 from 32 to 63 at tt, about 0.01 degree a code on average, which the step rows
-absorb. How it is spread over those codes was not measured. The model-agreement row of the
-specification compares the model with the sweep at 0.7 degree, against which
+absorb. How it is spread over those codes was not measured. The
+model-agreement row of the specification compares the model with the sweep at 0.7 degree, against which
 the present lag of 0.55 degree at tt is within reach.
