@@ -29,17 +29,10 @@ test: tcltest signoff
 tcltest: netlists
 	tclsh tests/all.tcl
 
-# The configurations run side by side, because the array's own check fits in
-# the cores that the interpolator's last runs leave idle. Each log is shown
-# when both have ended.
 signoff: netlists layout
-	@status=0; pids=; for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
-	  pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
-	exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
