@@ -84,7 +84,7 @@ each, with their best figures:
   (note on the residue of a large code step, design review C1 to C6).
 
 The sweep at 1.2 GHz reads below the settled phase of held codes by up to
-0.55 degree at tt and 0.71 at ss (code 63), against the aim of 0.14 for the
+0.55 degree at tt and 0.71 at ss (code 63; extracted array, hold_1g2 runs against the sweeps of the CI run of commit 161dc7c), against the aim of 0.14 for the
 code-change path, after three recorded attempts (note on the sweep phase
 against held codes). Fast devices at 1.08 V and 85 C, a crossing outside the
 locked corners, leave the pair 82 mV against 85 (crossed-corner note). The design failure notes in

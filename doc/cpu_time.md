@@ -59,8 +59,7 @@ which is not enough on its own.
 For the next CI run (commit 54b21e9) the benches of signoff/distip.toml were
 listed longest first and the Makefile ran the two configurations side by side.
 The runs still started in the order of the specification rows, with the own
-rows last, so the bench order changed nothing. The bench order was left as it
-is. Running the array's check beside it did not help either: its spec check took 622 s against 227 s alone, so the Makefile runs the configurations one after the other again. That CI run took
+rows last, so the bench order changed nothing, and it was put back. Running the array's check beside it did not help either: its spec check took 622 s against 227 s alone, so the Makefile runs the configurations one after the other again. That CI run took
 55.3 minutes of wall time and 378 minutes of user CPU time.
 
 | Bench | tt (s) | ss (s) | ff (s) |
