@@ -2,9 +2,11 @@ DISTIP comparator and buffer block check
 
 * CORNER
 * ss: mos_ss, res_wcs, cap_wcs, supply 1.08, temp -40. ff: mos_ff, res_bcs, cap_bcs, supply 1.32, temp 85.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* Run from benches/ with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2, whose
+* source path finds the model libraries under PDK_ROOT.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param supply=1.2
 .temp 27
 

@@ -2,10 +2,11 @@
 # Runs benches outside the locked corners: tclsh benches/crossed.tcl BENCH CORNER ?CORNER ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set models /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models
-if {[info exists env(PDK_ROOT)]} {
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "PDK_ROOT is not set"
+    exit 1
 }
+set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
 # CROSSED CORNERS
 # mos, res and cap sections of the kit, temperature, supply
@@ -47,7 +48,8 @@ proc header {corner} {
         append text "pre_osdi [file join [file dirname $models] osdi $model.osdi]\n"
     }
     append text ".endc\n"
-    append text ".option seed=1 method=gear\n"
+    append text ".option seed=1 method=gear klu\n"
+    append text ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
     append text ".temp $temp\n"
     append text ".param vdd=$supply vdd_load=$supply\n"
     return $text

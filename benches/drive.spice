@@ -23,9 +23,6 @@ rlo_qn lo_qn_s lo_qn 50
 xload out lo_out vdd_load 0 lo_driver
 vload vdd_load 0 {vdd_load}
 
-* KIT CELLS FOR THE CODE PINS
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * CODE TIMING
 * A code change starts lead before a lo_ip edge and reaches the steering
 * switches through a kit inverter and the decoder. The units then move near the

@@ -311,7 +311,6 @@ vband1 band1 0 {vdd*bandbit1}
 vquad qb 0 {vdd*(1-quadrant)}
 xq0 quad0 qb vdd vss sg13g2_inv_1
 xq1 quad1 vdd vdd vss sg13g2_inv_1
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * LO PHASES THROUGH 50 OHM, 40 PS EDGES
 vlo_ip lo_ip_s 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})

@@ -4,7 +4,10 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set netlist [file join $root circuits distip_decoder.spice]
 set deck [file join $root tests cases decoder_codes.sp]
-set kit /opt/pdk/ihp-sg13g2/libs.tech/ngspice
+if {![info exists env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set"
+}
+set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 set hold 2e-9
 
 # HELPERS
@@ -76,6 +79,10 @@ proc simulate {deck output} {
 
     set folder [scratch_folder decoder]
     write_text $folder/.spiceinit "osdi $::kit/osdi/psp103.osdi\nosdi $::kit/osdi/r3_cmc.osdi\n"
+    write_text $folder/corner.lib [join [list \
+            ".lib $::kit/models/cornerMOSlv.lib mos_tt" \
+            ".lib $::kit/models/cornerRES.lib res_typ" \
+            ".lib $::kit/models/cornerCAP.lib cap_typ"] \n]\n
     file copy $::netlist $deck $folder
     set here [pwd]
     cd $folder

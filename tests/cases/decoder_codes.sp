@@ -1,8 +1,7 @@
 * decoder, every code held for 2 ns
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* The test writes corner.lib with the typical sections of the kit under PDK_ROOT.
+.include corner.lib
 .include distip_decoder.spice
 
 .param supply=1.2
