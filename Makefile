@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sweep test tcltest signoff clean
+.PHONY: all netlists sweep step-hold test tcltest signoff clean
 
 all: sweep
 
@@ -22,6 +22,15 @@ sweep: netlists
 	signoff sim signoff/distip.toml sweep_1g2 --corner tt
 	@grep -E '^(phase_deg|step_deg|max_step_deg|mean_step_deg)' \
 	  build/signoff/distip.sim.sweep_1g2/spec/sweep_1g2/tt/post.log
+
+# CODE STEPS
+# Out of reach and not in CI; the figures go into the note on the residue of a large code step.
+step-hold: netlists layout
+	@status=0; for bench in step_hold step_hold_down; do \
+	  for corner in tt ss ff; do \
+	    signoff sim signoff/distip.toml $$bench --corner $$corner || status=1; \
+	  done; \
+	done; exit $$status
 
 # TESTS AND SIGN-OFF
 test: tcltest signoff

@@ -132,3 +132,13 @@ inside it can time the move against the integrators. Both rows are therefore
 out of reach with this architecture and stay unmet with the figures of
 attempt 2. A one-code step of the sweeps leaves about 0.12 degrees at the same
 timing error, which the sweeps absorb.
+
+## Out of CI
+
+The two rows cost about a quarter of the CPU time of a whole CI run (CI run
+of commit f216d24, 4760 of 18618 CPU seconds of bench runs) and cannot be met
+for the cause above. Their benches stay in the sign-off configuration without
+a row and run with `make step-hold` at tt, ss and ff. The item stands in the
+pending list under its own key with the figures of the CI run of commit
+f216d24 (3.02, 6.24 and 2.94 degrees for step_hold, and 22.5 at tt, 22.1 at ff
+and no output pulse at ss for step_hold_down).
