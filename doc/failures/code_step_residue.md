@@ -136,7 +136,7 @@ timing error, which the sweeps absorb.
 ## Out of CI
 
 The two rows cost about a quarter of the CPU time of a whole CI run (CI run
-of commit f216d24, 4760 of 18618 CPU seconds of bench runs) and cannot be met
+of commit 54b21e9, 4760 of 18618 CPU seconds of bench runs) and cannot be met
 for the cause above. Their benches stay in the sign-off configuration without
 a row and run with `make step-hold` at tt, ss and ff. The item stands in the
 pending list under its own key with the figures of the CI run of commit
