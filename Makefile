@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sweep step-hold test tcltest signoff clean
+.PHONY: all netlists sweep step-hold datasheet-runs plots test tcltest signoff clean
 
 all: sweep
 
@@ -31,6 +31,21 @@ step-hold: netlists layout
 	    signoff sim signoff/distip.toml $$bench --corner $$corner || status=1; \
 	  done; \
 	done; exit $$status
+
+# DATASHEET
+# Supply at the four bands, outside CI. The plots read these runs and the
+# spec folders that a whole `make signoff` leaves.
+datasheet-runs: netlists layout
+	rm -rf build/datasheet/supply
+	mkdir -p build/datasheet/supply
+	for band in 0 1 2 3; do \
+	  signoff sim signoff/distip.toml supply --corner tt --at band=$$band || exit 1; \
+	  cp -r build/signoff/distip.sim.supply/spec/supply/tt_band_$$band.0 build/datasheet/supply/band$$band || exit 1; \
+	done
+
+plots:
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	tclsh doc/plots.tcl build/signoff/distip/spec build/signoff/distip_dac/spec build/datasheet/supply
 
 # TESTS AND SIGN-OFF
 test: tcltest signoff
