@@ -55,12 +55,50 @@ let unit = vector(2)
 let unit[0] = @n.xrepa.nsg13_lv_nmos[vds] - @n.xrepa.nsg13_lv_nmos[vdss]
 let unit[1] = @n.xrepb.nsg13_lv_nmos[vds] - @n.xrepb.nsg13_lv_nmos[vdss]
 
+* BIAS MIRRORS AND CASCODES
+* A band leg that is not selected carries no current and sits in triode by
+* design, so it is left out.
+let bias = vector(16)
+let bias[0] = abs(@n.xdut.xbias.xmn0.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn0.nsg13_lv_nmos[vdss])
+let bias[1] = abs(@n.xdut.xbias.xmnc0.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmnc0.nsg13_lv_nmos[vdss])
+let bias[2] = abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss])
+let bias[3] = abs(@n.xdut.xbias.xmnc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmnc1.nsg13_lv_nmos[vdss])
+let bias[4] = abs(@n.xdut.xbias.xmp0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp0.nsg13_lv_pmos[vdss])
+let bias[5] = abs(@n.xdut.xbias.xmpc0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpc0.nsg13_lv_pmos[vdss])
+let bias[6] = abs(@n.xdut.xbias.xmp12.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp12.nsg13_lv_pmos[vdss])
+let bias[7] = abs(@n.xdut.xbias.xmpc12.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpc12.nsg13_lv_pmos[vdss])
+let bias[8] = abs(@n.xdut.xbias.xmpb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpb.nsg13_lv_pmos[vdss])
+let bias[9] = abs(@n.xdut.xbias.xmpcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpcb.nsg13_lv_pmos[vdss])
+let bias[10] = 1
+let bias[11] = 1
+let bias[12] = 1
+let bias[13] = 1
+let bias[14] = 1
+let bias[15] = 1
+let leg3 = abs(@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids])
+let leg4 = abs(@n.xdut.xbias.xmp4.nsg13_lv_pmos[ids])
+let leg5 = abs(@n.xdut.xbias.xmp5.nsg13_lv_pmos[ids])
+if leg3 > 1e-6
+  let bias[10] = abs(@n.xdut.xbias.xmp3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp3.nsg13_lv_pmos[vdss])
+  let bias[11] = abs(@n.xdut.xbias.xmpc3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpc3.nsg13_lv_pmos[vdss])
+end
+if leg4 > 1e-6
+  let bias[12] = abs(@n.xdut.xbias.xmp4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp4.nsg13_lv_pmos[vdss])
+  let bias[13] = abs(@n.xdut.xbias.xmpc4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpc4.nsg13_lv_pmos[vdss])
+end
+if leg5 > 1e-6
+  let bias[14] = abs(@n.xdut.xbias.xmp5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp5.nsg13_lv_pmos[vdss])
+  let bias[15] = abs(@n.xdut.xbias.xmpc5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpc5.nsg13_lv_pmos[vdss])
+end
+
 let pair_mv = 1000*vecmin(pair)
 let load_mv = 1000*vecmin(load)
 let unit_mv = 1000*vecmin(unit)
 echo "pair_margin_mv = $&pair_mv"
 echo "load_margin_mv = $&load_mv"
 echo "unit_margin_mv = $&unit_mv"
+let bias_mv = 1000*vecmin(bias)
+echo "bias_margin_mv = $&bias_mv"
 
 * WINDOW
 * The crossed device carries only the keep-alive current, so it is the pair
@@ -81,5 +119,24 @@ echo "common_mode_mv = $&cm_mv"
 echo "vcmref_mv = $&vcmref_mv"
 echo "keep_alive_tail_mv = $&tail_mv"
 echo "bus_mv = $&bus_mv"
+
+* BIAS POINT
+* The iref pin voltage is the compliance that the reference source must give.
+let iref_mv = 1000*v(iref)
+let input_mirror_mv = 1000*vecmin(bias[0,3])
+let pmos_mirror_mv = 1000*vecmin(bias[4,15])
+let unit_ua = 1e6*abs(@n.xdut.xbias.xmnd.nsg13_lv_nmos[ids])/16
+let comparator_bias_ua = 1e6*abs(@n.xdut.xbias.xmpcb.nsg13_lv_pmos[ids])
+let cmfb_tail_margin_mv = 1000*(abs(@n.xdut.xsummer.xmct.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsummer.xmct.nsg13_lv_nmos[vdss]))
+let load_bias_margin_mv = 1000*(abs(@n.xdut.xsummer.xmbn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsummer.xmbn.nsg13_lv_nmos[vdss]))
+let replica_margin_mv = 1000*(abs(@n.xdut.xsummer.xmrs.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsummer.xmrs.nsg13_lv_nmos[vdss]))
+echo "iref_mv = $&iref_mv"
+echo "bias_input_margin_mv = $&input_mirror_mv"
+echo "bias_pmos_margin_mv = $&pmos_mirror_mv"
+echo "unit_ua = $&unit_ua"
+echo "comparator_bias_ua = $&comparator_bias_ua"
+echo "cmfb_tail_margin_mv = $&cmfb_tail_margin_mv"
+echo "load_bias_margin_mv = $&load_bias_margin_mv"
+echo "replica_margin_mv = $&replica_margin_mv"
 .endc
 .end

@@ -1,38 +1,43 @@
 .subckt distip_bias iref band0 band1 vbn ibc vdd vss
 
 * IREF INPUT MIRROR
-* Low-voltage cascode: 20 uA through rref lifts the cascode gates 0.2 V
-* above the mirror diode, so every NMOS output works down to about 0.3 V.
-xrref iref ndiode vss rhigh w=0.5u l=3.7u                     ; 10 kohm, 0.2 V at 20 uA
-xmnc0 ndiode iref nsrc0 vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; cascode, short for headroom
-xmn0 nsrc0 ndiode vss vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; long for matching, Vov about 0.12 V
-xmn1 nsrc1 ndiode vss vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; 1:1 copy into the PMOS reference
-xmnc1 pref iref nsrc1 vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Low-voltage cascode. The mirror and its cascode share the diode's Vgs, which
+* is only about 0.5 V at ff and 85 C, so the mirror is a narrow, strongly
+* inverted device and the cascode a wide one in weak inversion. rppd keeps the
+* small offset between their gates nearly flat over corners.
+xrref iref ndiode vss rppd w=0.5u l=2.65u                     ; 1.5 kohm, about 30 mV at 20 uA
+xmnc0 ndiode iref nsrc0 vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u     ; weak inversion, Vdsat 0.135 V at ff, near its floor
+xmn0 nsrc0 ndiode vss vss sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; Vgs - Vdsat of 0.19 V at ff, room for the cascode
+xmn1 nsrc1 ndiode vss vss sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 1:1 copy into the PMOS reference
+xmnc1 pref iref nsrc1 vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
 xwref iref vss cparasitic c=10f
 
 * PMOS REFERENCE, 20 UNITS OF 1 UA
-xrpref pref pdiode vss rhigh w=0.5u l=3.7u                    ; 10 kohm, cascode gate 0.2 V below the diode
-xmpc0 pdiode pref psrc0 vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u
+* The copy current flows through rpref, so its drop is taken from the NMOS
+* copy's headroom at 1.08 V. Wide cascodes keep the drop small.
+xrpref pref pdiode vss rppd w=0.5u l=12.38u                   ; 6.5 kohm, cascode gate about 0.125 V below the diode
+xmpc0 pdiode pref psrc0 vdd sg13_lv_pmos w=120u l=0.5u ng=120 as=20.74p ad=20.4p ps=163.48u pd=160.8u    ; 6 fingers a unit
 xmp0 psrc0 pdiode vdd vdd sg13_lv_pmos w=20u l=1u ng=20 as=3.74p ad=3.4p ps=29.48u pd=26.8u          ; 1 um wide a unit
+xwpref pref vss cparasitic c=20f
 
 * BAND LEGS, 48 + 12 + 16 + 20 UNITS
 * Legs that are not selected are cut at the cascode drain, so their mirror
 * devices sit in triode at zero current.
 xmp12 psrc12 pdiode vdd vdd sg13_lv_pmos w=48u l=1u ng=48 as=8.5p ad=8.16p ps=66.98u pd=64.32u
-xmpc12 vbn pref psrc12 vdd sg13_lv_pmos w=24u l=0.5u ng=48 as=4.16p ad=4.08p ps=41.18u pd=40.32u
+xmpc12 vbn pref psrc12 vdd sg13_lv_pmos w=288u l=0.5u ng=288 as=49.3p ad=48.96p ps=388.6u pd=385.92u
 xmp3 psrc3 pdiode vdd vdd sg13_lv_pmos w=12u l=1u ng=12 as=2.38p ad=2.04p ps=18.76u pd=16.08u
-xmpc3 pleg3 pref psrc3 vdd sg13_lv_pmos w=6u l=0.5u ng=12 as=1.19p ad=1.02p ps=12.76u pd=10.92u
+xmpc3 pleg3 pref psrc3 vdd sg13_lv_pmos w=72u l=0.5u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 xms3 vbn enb1 pleg3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; band switch, under 5 mV
 xmp4 psrc4 pdiode vdd vdd sg13_lv_pmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u
-xmpc4 pleg4 pref psrc4 vdd sg13_lv_pmos w=8u l=0.5u ng=16 as=1.53p ad=1.36p ps=16.12u pd=14.56u
+xmpc4 pleg4 pref psrc4 vdd sg13_lv_pmos w=96u l=0.5u ng=96 as=16.66p ad=16.32p ps=131.32u pd=128.64u
 xms4 vbn enb2 pleg4 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp5 psrc5 pdiode vdd vdd sg13_lv_pmos w=20u l=1u ng=20 as=3.74p ad=3.4p ps=29.48u pd=26.8u
-xmpc5 pleg5 pref psrc5 vdd sg13_lv_pmos w=10u l=0.5u ng=20 as=1.87p ad=1.7p ps=20.08u pd=18.2u
+xmpc5 pleg5 pref psrc5 vdd sg13_lv_pmos w=120u l=0.5u ng=120 as=20.74p ad=20.4p ps=163.48u pd=160.8u
 xms5 vbn enb3 pleg5 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * COMPARATOR BIAS, 5 UNITS
 xmpb psrcb pdiode vdd vdd sg13_lv_pmos w=5u l=1u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
-xmpcb ibc pref psrcb vdd sg13_lv_pmos w=2.5u l=0.5u ng=5 as=0.51p ad=0.51p ps=5.04u pd=5.04u
+xmpcb ibc pref psrcb vdd sg13_lv_pmos w=30u l=0.5u ng=30 as=5.44p ad=5.1p ps=42.88u pd=40.2u
 
 * DAC REFERENCE DIODE
 * Sixteen DAC unit sources in parallel, so vbn gives 48, 60, 76 or 96 uA over
