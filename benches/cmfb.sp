@@ -48,10 +48,13 @@ xinta lo_qp lo_in lo_qn lo_ip vss vss busa tailna sp sn vdd vss distip_integrato
 xcomparator sp sn ibc cmp vdd vss distip_comparator
 
 * LOOP BREAK
-* The amplifier output is a diode node (about 3 kohm) driving gates only, so
-* voltage injection alone gives the loop gain.
+* The amplifier's diode node (about 3 kohm) drives the load gates (about
+* 0.9 pF), whose impedance is comparable near the crossover, so neither
+* injection alone gives the loop gain. vprobe and iprobe inject in turn and
+* Tian's formula combines the two runs.
 xsummer sp sn vbn cmfb_out cmfb_in vdd vss distip_summer
-vinject cmfb_in cmfb_out dc 0 ac 1
+vprobe cmfb_in cmfb_out dc 0 ac 1
+iprobe 0 cmfb_in dc 0 ac 0
 
 .control
 set num_threads=1
@@ -61,20 +64,67 @@ let cm_error_mv = 1000*abs(cm - v(xsummer.vcmref))
 let offset_mv = 1000*abs(v(sp) - v(sn))
 echo "cm_error_mv = $&cm_error_mv"
 echo "offset_mv = $&offset_mv"
-ac dec 40 1meg 20g
-let loop = -v(cmfb_out)/v(cmfb_in)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac dc_gain_db find loop_db at=1meg
 
-* A loop with less than unity gain has no crossover and no phase margin.
-if dc_gain_db > 0
-  meas ac crossover_hz when loop_db=0 fall=1
-  meas ac phase_at_crossover find loop_deg when loop_db=0 fall=1
-  let phase_margin_deg = 180 + phase_at_crossover
+* VOLTAGE, THEN CURRENT INJECTION
+ac dec 40 1meg 20g
+let v_voltage = v(cmfb_in)
+let i_voltage = i(vprobe)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 1meg 20g
+let v_current = v(cmfb_in)
+let i_current = i(vprobe)
+
+* RETURN RATIO
+let loop = -1/(1 - 1/(2*(ac1.i_voltage*v_current - ac1.v_voltage*i_current) + ac1.v_voltage + i_current))
+let loop_db = db(loop)
+let loop_deg = 180/pi*ph(loop)
+let dc_gain_db = loop_db[0]
+echo "dc_gain_db = $&dc_gain_db"
+
+* EVERY UNITY CROSSING
+* The margin at a crossing is the distance of the loop phase from 180 degrees
+* either way. The loop rises above unity again near 1 GHz, so every crossing
+* is read and the worst one is the phase margin.
+let points = length(frequency)
+let crossings = 0
+let phase_margin_deg = 360
+let crossover_hz = 0
+let worst_hz = 0
+let k = 1
+while k < points
+  let below = loop_db[k-1]
+  let above = loop_db[k]
+  if below*above <= 0
+    if below ne above
+      let share = below/(below - above)
+    else
+      let share = 0
+    end
+    let crossing_hz = real(frequency[k-1])*(real(frequency[k])/real(frequency[k-1]))^share
+    let crossing_deg = loop_deg[k-1] + share*(loop_deg[k] - loop_deg[k-1])
+    let margin = 180 - abs(crossing_deg)
+    let crossings = crossings + 1
+    if crossings = 1
+      let crossover_hz = crossing_hz
+    end
+    if margin < phase_margin_deg
+      let phase_margin_deg = margin
+      let worst_hz = crossing_hz
+    end
+    echo "unity crossing at $&crossing_hz Hz, loop phase $&crossing_deg deg"
+  end
+  let k = k + 1
+end
+
+* A loop with no crossing has no phase margin, so none is printed.
+if crossings > 0
+  echo "crossings = $&crossings"
+  echo "crossover_hz = $&crossover_hz"
+  echo "worst_crossing_hz = $&worst_hz"
   echo "phase_margin_deg = $&phase_margin_deg"
 else
-  echo "no crossover: the loop gain at 1 MHz is $&dc_gain_db dB"
+  echo "no unity crossing: the loop gain at 1 MHz is $&dc_gain_db dB"
 end
 .endc
 .end
