@@ -27,13 +27,13 @@ xmp12 psrc12 pdiode vdd vdd sg13_lv_pmos w=48u l=1u ng=48 as=8.5p ad=8.16p ps=66
 xmpc12 vbn pref psrc12 vdd sg13_lv_pmos w=288u l=0.5u ng=288 as=49.3p ad=48.96p ps=388.6u pd=385.92u
 xmp3 psrc3 pdiode vdd vdd sg13_lv_pmos w=12u l=1u ng=12 as=2.38p ad=2.04p ps=18.76u pd=16.08u
 xmpc3 pleg3 pref psrc3 vdd sg13_lv_pmos w=72u l=0.5u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
-xms3 vbn enb1 pleg3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; band switch, under 5 mV
+xms3 vbn enb1 pleg3 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u     ; band switch, 0.10 to 0.18 V across it, which the leg cascode has room for
 xmp4 psrc4 pdiode vdd vdd sg13_lv_pmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u
 xmpc4 pleg4 pref psrc4 vdd sg13_lv_pmos w=96u l=0.5u ng=96 as=16.66p ad=16.32p ps=131.32u pd=128.64u
-xms4 vbn enb2 pleg4 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms4 vbn enb2 pleg4 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmp5 psrc5 pdiode vdd vdd sg13_lv_pmos w=20u l=1u ng=20 as=3.74p ad=3.4p ps=29.48u pd=26.8u
 xmpc5 pleg5 pref psrc5 vdd sg13_lv_pmos w=120u l=0.5u ng=120 as=20.74p ad=20.4p ps=163.48u pd=160.8u
-xms5 vbn enb3 pleg5 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms5 vbn enb3 pleg5 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
 * COMPARATOR BIAS, 5 UNITS
 xmpb psrcb pdiode vdd vdd sg13_lv_pmos w=5u l=1u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
@@ -41,7 +41,8 @@ xmpcb ibc pref psrcb vdd sg13_lv_pmos w=30u l=0.5u ng=30 as=5.44p ad=5.1p ps=42.
 
 * DAC REFERENCE DIODE
 * Sixteen DAC unit sources in parallel, so vbn gives 48, 60, 76 or 96 uA over
-* sixteen, that is 3, 3.75, 4.75 or 6 uA a unit, in bands 0 to 3. The diode
+* sixteen, that is 3, 3.75, 4.75 or 6 uA a unit, in bands 0 to 3. The benches
+* read about 3 % less, because their 1 Mohm shunt takes 0.5 to 0.6 uA of iref. The diode
 * carries four times what one unit would need because vbn holds about 7 pF
 * of unit gates, which a smaller current charges too slowly at power-up.
 xmnd vbn vbn vss vss sg13_lv_nmos w=32u l=2.5u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u
