@@ -42,9 +42,10 @@ xmpcb ibc pref psrcb vdd sg13_lv_pmos w=30u l=0.5u ng=30 as=5.44p ad=5.1p ps=42.
 * DAC REFERENCE DIODE
 * Sixteen DAC unit sources in parallel, so vbn gives 48, 60, 76 or 96 uA over
 * sixteen, that is 3, 3.75, 4.75 or 6 uA a unit, in bands 0 to 3. The benches
-* read about 3 % less, because their 1 Mohm shunt takes 0.5 to 0.6 uA of iref. The diode
-* carries four times what one unit would need because vbn holds about 7 pF
-* of unit gates, which a smaller current charges too slowly at power-up.
+* read about 3 % less, because their 1 Mohm shunt takes 0.5 to 0.6 uA of iref.
+* The diode carries four times what one unit would need because vbn holds
+* about 7 pF of unit gates, which a smaller current charges too slowly at
+* power-up.
 xmnd vbn vbn vss vss sg13_lv_nmos w=32u l=2.5u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u
 xwbn vbn vss cparasitic c=40f
 
