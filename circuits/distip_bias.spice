@@ -14,9 +14,10 @@ xwref iref vss cparasitic c=10f
 
 * PMOS REFERENCE, 20 UNITS OF 1 UA
 * The copy current flows through rpref, so its drop is taken from the NMOS
-* copy's headroom at 1.08 V. Wide cascodes keep the drop small.
+* copy's headroom at 1.08 V. Wide cascodes keep the drop small, and short
+* ones keep the gate load on pref small, which sets the start-up time.
 xrpref pref pdiode vss rppd w=0.5u l=12.38u                   ; 6.5 kohm, cascode gate about 0.125 V below the diode
-xmpc0 pdiode pref psrc0 vdd sg13_lv_pmos w=120u l=0.5u ng=120 as=20.74p ad=20.4p ps=163.48u pd=160.8u    ; 6 fingers a unit
+xmpc0 pdiode pref psrc0 vdd sg13_lv_pmos w=60u l=0.2u ng=60 as=10.54p ad=10.2p ps=83.08u pd=80.4u    ; 3 fingers a unit, short to keep pref fast
 xmp0 psrc0 pdiode vdd vdd sg13_lv_pmos w=20u l=1u ng=20 as=3.74p ad=3.4p ps=29.48u pd=26.8u          ; 1 um wide a unit
 xwpref pref vss cparasitic c=20f
 
@@ -24,20 +25,20 @@ xwpref pref vss cparasitic c=20f
 * Legs that are not selected are cut at the cascode drain, so their mirror
 * devices sit in triode at zero current.
 xmp12 psrc12 pdiode vdd vdd sg13_lv_pmos w=48u l=1u ng=48 as=8.5p ad=8.16p ps=66.98u pd=64.32u
-xmpc12 vbn pref psrc12 vdd sg13_lv_pmos w=288u l=0.5u ng=288 as=49.3p ad=48.96p ps=388.6u pd=385.92u
+xmpc12 vbn pref psrc12 vdd sg13_lv_pmos w=144u l=0.2u ng=144 as=24.82p ad=24.48p ps=195.64u pd=192.96u
 xmp3 psrc3 pdiode vdd vdd sg13_lv_pmos w=12u l=1u ng=12 as=2.38p ad=2.04p ps=18.76u pd=16.08u
-xmpc3 pleg3 pref psrc3 vdd sg13_lv_pmos w=72u l=0.5u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
+xmpc3 pleg3 pref psrc3 vdd sg13_lv_pmos w=36u l=0.2u ng=36 as=6.46p ad=6.12p ps=50.92u pd=48.24u
 xms3 vbn enb1 pleg3 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u     ; band switch, 0.10 to 0.18 V across it, which the leg cascode has room for
 xmp4 psrc4 pdiode vdd vdd sg13_lv_pmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u
-xmpc4 pleg4 pref psrc4 vdd sg13_lv_pmos w=96u l=0.5u ng=96 as=16.66p ad=16.32p ps=131.32u pd=128.64u
+xmpc4 pleg4 pref psrc4 vdd sg13_lv_pmos w=48u l=0.2u ng=48 as=8.5p ad=8.16p ps=67u pd=64.32u
 xms4 vbn enb2 pleg4 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmp5 psrc5 pdiode vdd vdd sg13_lv_pmos w=20u l=1u ng=20 as=3.74p ad=3.4p ps=29.48u pd=26.8u
-xmpc5 pleg5 pref psrc5 vdd sg13_lv_pmos w=120u l=0.5u ng=120 as=20.74p ad=20.4p ps=163.48u pd=160.8u
+xmpc5 pleg5 pref psrc5 vdd sg13_lv_pmos w=60u l=0.2u ng=60 as=10.54p ad=10.2p ps=83.08u pd=80.4u
 xms5 vbn enb3 pleg5 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
 * COMPARATOR BIAS, 5 UNITS
 xmpb psrcb pdiode vdd vdd sg13_lv_pmos w=5u l=1u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
-xmpcb ibc pref psrcb vdd sg13_lv_pmos w=30u l=0.5u ng=30 as=5.44p ad=5.1p ps=42.88u pd=40.2u
+xmpcb ibc pref psrcb vdd sg13_lv_pmos w=15u l=0.2u ng=15 as=2.72p ad=2.72p ps=21.44u pd=21.44u
 
 * DAC REFERENCE DIODE
 * Sixteen DAC unit sources in parallel, so vbn gives 48, 60, 76 or 96 uA over
