@@ -101,17 +101,17 @@ is within its limit at every crossing, and the duty at 2.0 GHz now sits within
 
 The bias block was resized (note on the bias cascodes) and the cmfb testbench
 now reads the loop gain with Tian's method (note on the CMFB loop gain). The
-headroom and cmfb testbenches were run at every crossing on commit 5632e21 with
+headroom and cmfb testbenches were run at every crossing on commit a988d89 with
 the same script (band 3, DAC as its schematic):
 
 | Testbench, figure | Limit | ff_low | tt_rc_wcs | tt_rc_bcs | ss_rc_bcs | ff_rc_wcs |
 |---|---|---|---|---|---|---|
-| headroom, bias margin (mV) | at least 50 | 22.4 | 35.9 | 31.5 | 19.3 | 17.9 |
+| headroom, bias margin (mV) | at least 50 | 22.2 | 35.9 | 22.0 | 19.1 | 17.9 |
 | headroom, iref pin (V) | | 0.530 | 0.572 | 0.567 | 0.607 | 0.535 |
-| headroom, unit current (uA) | 6 | 5.85 | 5.83 | 5.84 | 5.80 | 5.87 |
+| headroom, unit current (uA) | 6 | 5.86 | 5.84 | 5.84 | 5.80 | 5.88 |
 | headroom, pair margin (mV) | at least 85 | 82.1 | 134.2 | 137.3 | 188.8 | 88.0 |
 | cmfb, phase margin (deg) | at least 45 | 87.5 | 81.3 | 83.3 | 80.9 | 84.3 |
-| cmfb, crossover (MHz) | | 33.7 | 35.9 | 39.3 | 43.4 | 32.8 |
+| cmfb, crossover (MHz) | | 33.8 | 35.9 | 39.4 | 43.4 | 32.8 |
 | cmfb, common-mode error (mV) | at most 50 | 9.5 | 1.8 | 1.1 | 2.5 | 8.3 |
 
 Every bias device stays in saturation at every crossing, with less than the

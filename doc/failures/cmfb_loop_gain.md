@@ -33,15 +33,15 @@ as worst_crossing_hz and their number as crossings.
 
 ## Results
 
-`signoff sim` of cmfb and cmfb_step on commit 5632e21 (DAC array extracted,
+`signoff sim` of cmfb and cmfb_step on commit a988d89 (DAC array extracted,
 other blocks schematic). The voltage-injection figures and the closed-loop
 common-mode impedance come from scratch copies of the same cmfb decks.
 
 | Corner | Loop gain at 1 MHz (dB) | Crossover (MHz) | Crossings | Phase margin (deg) | Voltage injection alone (deg) |
 |---|---|---|---|---|---|
-| tt | 16.3 | 37.4 | 1 | 82.0 | 114.5 |
-| ss | 16.8 | 38.8 | 1 | 79.6 | 108.4 |
-| ff | 14.7 | 35.2 | 1 | 86.7 | 122.6 |
+| tt | 16.3 | 37.4 | 1 | 82.0 | 114.4 |
+| ss | 16.8 | 38.8 | 1 | 79.6 | 108.3 |
+| ff | 14.7 | 35.3 | 1 | 86.7 | 122.6 |
 
 |T| stays below -23 dB from 0.34 to 20 GHz at every corner, so the loop has a
 single crossing. The rise seen before was an error of the voltage injection.
@@ -58,9 +58,9 @@ loop closed and an equal current into both nodes gave:
 
 | Corner | Closed-loop impedance (kohm) | Its -3 dB point (MHz) | Peaking (dB) | Time constant (ns) |
 |---|---|---|---|---|
-| tt | 2.21 | 115 | 0.4 | 1.38 |
-| ss | 2.00 | 125 | 1.1 | 1.27 |
-| ff | 2.35 | 109 | 0.0 | 1.46 |
+| tt | 2.20 | 115 | 0.4 | 1.38 |
+| ss | 2.00 | 125 | 1.2 | 1.27 |
+| ff | 2.34 | 109 | 0.0 | 1.46 |
 
 The -3 dB point lies above the loop crossover because above the crossover the
 summing capacitance alone holds the common mode. With 15 uA this predicts, and
@@ -68,14 +68,23 @@ the step bench shows:
 
 | Corner | Shift, predicted (mV) | Shift, cmfb_step (mV) | First sample after the step, predicted (mV) | cmfb_step peak (mV) | Settling to 5 mV, predicted (ns) | cmfb_step (ns) |
 |---|---|---|---|---|---|---|
-| tt | -33.1 | -35.3 | 19.3 | 17.2 | 2.7 | 2.5 |
-| ss | -30.0 | -15.6 | 8.1 | 2.3 | 1.4 | 0 |
-| ff | -35.2 | -39.2 | 22.2 | 20.2 | 3.0 | 4.2 |
+| tt | -33.0 | -35.3 | 19.3 | 17.1 | 2.7 | 2.5 |
+| ss | -29.9 | -15.6 | 8.1 | 2.4 | 1.4 | 0 |
+| ff | -35.1 | -39.2 | 22.2 | 20.2 | 3.0 | 4.2 |
 
-The prediction uses the bench's own shift and a single time constant, and the
-bench samples once a cycle (0.83 ns), so its settling is rounded up to a
-whole cycle. At tt and ff the step settles as a well-damped loop should, with
-the peak at the first sample and no ringing above 5 mV. At ss the running
-circuit holds the common mode about twice as stiffly as the frozen DC point of
-the ac bench, and settles within the first cycle. We have not traced this
-difference. Both step rows are met with a wide margin (16.7 ns and 50 mV).
+The prediction uses the bench's own shift and a single time constant. The
+bench samples once a cycle (0.83 ns) and reports the last sample still more
+than 5 mV away, so the true settling time lies up to one cycle after its
+figure.
+
+- At tt the step agrees with the prediction in shift, first deviation and
+  settling.
+- At ff the shift and first deviation agree, and the step settles one to two
+  cycles later than a single time constant predicts.
+- At ss the running circuit holds the common mode about twice as stiffly as
+  the frozen DC point of the ac bench, and is within 5 mV at the first sample.
+  We have not traced this difference.
+
+None of the three shows a slower or ringing response of the kind a low
+margin would give, and both step rows are met with a wide margin (16.7 ns and
+50 mV).
