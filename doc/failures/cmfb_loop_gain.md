@@ -85,6 +85,6 @@ figure.
   the frozen DC point of the ac bench, and is within 5 mV at the first sample.
   We have not traced this difference.
 
-None of the three shows a slower or ringing response of the kind a low
-margin would give, and both step rows are met with a wide margin (16.7 ns and
-50 mV).
+None of the three rings or takes more than five cycles to settle, as a loop
+with little margin would, and both step rows are met with a wide margin
+(16.7 ns and 50 mV).
