@@ -83,7 +83,8 @@ come within 0.5 mV and 1 mV of their final values:
 | 3 fingers of 1u x 0.2u a unit (chosen) | 68 |
 
 The short cascodes cost about 12 mV of the PMOS mirrors' margin at ff. With
-them the start-up bench settles in 52.2 ns at tt (commit a988d89).
+them the start-up bench settles in 52.2 ns at tt, 59.9 ns at ss and 42.0 ns
+at ff (commit a988d89), against 58.0, 64.1 and 49.5 ns as drawn.
 
 ## Margin left
 
