@@ -84,7 +84,8 @@ come within 0.5 mV and 1 mV of their final values:
 
 The short cascodes cost about 12 mV of the PMOS mirrors' margin at ff. With
 them the start-up bench settles in 52.2 ns at tt, 59.9 ns at ss and 42.0 ns
-at ff (commit a988d89), against 58.0, 64.1 and 49.5 ns as drawn.
+at ff (signoff sim, commit a988d89), against 58.0, 64.1 and 49.5 ns in the CI
+run of commit f216d24.
 
 ## Margin left
 
