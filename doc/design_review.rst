@@ -250,3 +250,68 @@ plan. Each has a design failure note.
        a period over corners at 2.0 GHz.
      - sweep_1g2 at ff gives a value; tcltest cases measure-1.7 to 1.9,
        measure-3.1 to 3.4, sweep-1.6 and 1.7
+
+Review of the corners work
+--------------------------
+
+A review of the design after the corners were closed reran the whole CI
+(commit e5dcdb4) and a few block runs of its own. Its findings and what we
+did about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2. In the bias block at ss the copy cascode xmnc1 has 13 mV across
+       it and sits in triode. The rhigh drops meant as 0.2 V are 0.16 to
+       0.32 V over the corners, so every bias current is about 7 % low at
+       ss, and the iref pin needs 0.48 to 0.77 V.
+     - serious
+     - rppd drops (1.5 and 6.5 kohm), a strongly inverted input mirror,
+       wide NMOS and short PMOS cascodes and 8u band switches. Every bias
+       device saturates at the three corners and the five crossings, ibc
+       spreads 1.6 % over the corners and the iref pin sits at 0.53 to
+       0.61 V. The margin is 22 mV at ss and ff against the own row's 50,
+       which needs a change of topology (note on the bias cascodes).
+     - headroom_bias (pending), startup at every corner
+   * - M3. The cmfb bench breaks the loop between nodes of comparable
+       impedance, so voltage injection alone overstates the loop gain, and
+       it read only the first crossover.
+     - moderate
+     - Tian's two-injection loop gain in the cmfb bench, every unity
+       crossing read. The margin is 80 to 87 degrees with one crossing at
+       every corner, and the common-mode step settles as that margin
+       predicts at tt and ff (note on the CMFB loop gain).
+     - cmfb_stability, cmfb_step
+   * - M4. Decks and tests name the kit by an absolute path.
+     - minor
+     - The kit's standard cells come in through the sign-off's [spice]
+       include, the tests and benches/crossed.tcl read PDK_ROOT, and the
+       block testbench of the comparator uses the kit's search path.
+     - tcltest decoder cases; every bench
+   * - M5. Simulator accuracy was not stated. With the 10 ps largest step
+       the phase difference of codes 0 and 43 moves 0.02 degree against
+       5 ps, and reltol=1e-4 moves it 0.05 at 2.2 times the CPU time.
+     - minor
+     - No change to the step. KLU replaces the Sparse solver for every
+       bench, which gave the same figures about 19 % faster (sweep_1g2 at
+       tt, 1.7696 degrees with KLU against 1.770 without).
+     - every bench
+   * - M6. A sweep in another band and quadrant gave a largest step of 1.82
+       to 1.91 degrees over the corners, a non-monotonic code at one corner
+       (the code-change residue) and steps of 0.66 to 0.8 degrees at the top
+       of the quadrant.
+     - serious
+     - Not mended here. The datasheet states it as a limitation, and the
+       law is the next piece of work.
+     - none yet
+   * - M7. The whole CI took 180 CPU minutes, against 150.
+     - serious
+     - KLU, and the two out-of-reach code-step rows moved to `make
+       step-hold` (note on the residue of a large code step). The CPU time
+       of the present CI is in the note on CPU time.
+     - the CPU-time note
