@@ -80,7 +80,7 @@ The charge hardly moves with frequency, so a pin acts as a capacitance of about 
 
 ### Static pins
 
-The code, quadrant and band pins are meant to be set before the output is used. A code change while the LO runs moves the phase to its new value over several LO cycles (see Limits of the characterisation). In the benches each static pin is driven by a kit inverter (sg13g2_inv_1). Their input capacitance was not characterised.
+The code, quadrant and band pins are meant to be set before the output is used. A code change while the LO runs moves the phase to its new value over several LO cycles (see Limits of the characterisation). In the benches each static pin is driven by a kit inverter (sg13g2_inv_1). The input capacitance of these pins was not characterised.
 
 ### Output
 
