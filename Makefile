@@ -43,9 +43,11 @@ datasheet-runs: netlists layout
 	  cp -r build/signoff/distip.sim.supply/spec/supply/tt_band_$$band.0 build/datasheet/supply/band$$band || exit 1; \
 	done
 
+# make plots RUN='CI run of commit abc1234' names the run on every plot.
 plots:
+	test -n "$(RUN)" || { echo "name the run: make plots RUN='...'"; exit 1; }
 	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
-	tclsh doc/plots.tcl build/signoff/distip/spec build/signoff/distip_dac/spec build/datasheet/supply
+	tclsh doc/plots.tcl build/signoff/distip/spec build/signoff/distip_dac/spec build/datasheet/supply "$(RUN)"
 
 # TESTS AND SIGN-OFF
 test: tcltest signoff

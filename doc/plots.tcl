@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh doc/plots.tcl SPEC ARRAY_SPEC SUPPLY_RUNS (see make plots)
+# Usage: tclsh doc/plots.tcl SPEC ARRAY_SPEC SUPPLY_RUNS RUN (see make plots)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh doc/plots.tcl SPEC ARRAY_SPEC SUPPLY_RUNS"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh doc/plots.tcl SPEC ARRAY_SPEC SUPPLY_RUNS RUN"
     exit 2
 }
-lassign $argv spec array_spec supply_runs
+lassign $argv spec array_spec supply_runs run
 set out [file join $root doc plots]
 set work [file join $root build plots]
 file mkdir $out $work
@@ -49,12 +49,12 @@ proc write_data {path rows} {
 }
 
 proc gnuplot {name text} {
-    global work out script
+    global work out script run
     set path [file join $work $name.gp]
     set channel [open $path w]
     puts $channel "set terminal pngcairo size 640,400 font ',10'"
     puts $channel "set output '[file join $out $name.png]'"
-    puts $channel "set label 99 'made by $script' at screen 0.99,0.02 right font ',7'"
+    puts $channel "set label 99 '$run, made by $script' at screen 0.99,0.02 right font ',7'"
     puts $channel "set grid"
     puts $channel $text
     close $channel
@@ -70,7 +70,6 @@ proc sample_folders {folder corner} {
 }
 
 # PHASE, STEP AND DUTY OF THE 1.2 GHZ SWEEPS
-set nominal [expr {90.0/64}]
 foreach corner {tt ss ff} {
     set folder [file join $spec sweep_1g2 $corner]
     set values [figures $folder]
@@ -93,7 +92,7 @@ foreach corner {tt ss ff} {
         set linearity {}
         foreach row $rows {
             lassign $row k phase step
-            set inl [expr {($phase - $k*$lsb)/$nominal}]
+            set inl [expr {($phase - $k*$lsb)/$lsb}]
             set dnl NaN
             if {$k > 0} {
                 set dnl [expr {$step/$lsb - 1.0}]
@@ -124,7 +123,7 @@ plot for \[c in 'tt ss ff'\] '$work/sweep_'.c.'.dat' using 1:3 with linespoints 
 gnuplot linearity "
 set title 'DNL and INL, end-point line, tt, 1.2 GHz, band 1 (transistors, array extracted)'
 set xlabel 'code'
-set ylabel 'LSB of 90/64 deg'
+set ylabel 'LSB (end-point step)'
 set key top right
 plot '$work/linearity_tt.dat' using 1:2 with linespoints pointsize 0.5 title 'DNL', \
      '' using 1:3 with linespoints pointsize 0.5 title 'INL'
