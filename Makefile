@@ -20,8 +20,8 @@ benches/dac_steering.spice: benches/gen_steering.tcl
 # MAIN JOB
 sweep: netlists
 	signoff sim signoff/distip.toml sweep_1g2 --corner tt
-	@grep -E '^(phase_deg|step_deg|max_step_deg|mean_step_deg)' \
-	  build/signoff/distip.sim.sweep_1g2/spec/sweep_1g2/tt/post.log
+	@grep -E '^(phase_deg|step_deg|max_step_deg|mean_step_deg|model_error_deg)' \
+	  build/signoff/distip.sim.sweep_1g2/spec/sweep_1g2/tt/command.log
 
 # TESTS AND SIGN-OFF
 test: tcltest signoff

@@ -1,0 +1,170 @@
+package require tcltest 2.5
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests cases model_cases.tcl]
+
+# HELPERS
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc case_file {name currents nominal law} {
+    return [modelcases::write [file join $::scratch $name.params] $currents $nominal $law]
+}
+
+# Runs the model on a parameter file and returns the exit status with either
+# the figures or the error text.
+proc model {params args} {
+    set folder [file join $::scratch [file rootname [file tail $params]]]
+    file mkdir $folder
+    set status [catch {exec [info nameofexecutable] [file join $::root model run.tcl] \
+        --params $params --folder $folder --phases {*}$args 2>@1} output]
+    if {$status} {
+        return [list 1 $output]
+    }
+    set figures {}
+    foreach line [split [string trim $output] \n] {
+        if {[regexp {^(\S+) = (-?[0-9.]+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list 0 $figures]
+}
+
+proc figure {result name} {
+    lassign $result status figures
+    if {$status || ![dict exists $figures $name]} {
+        return "missing $name: $figures"
+    }
+    return [dict get $figures $name]
+}
+
+proc within {tolerance expected actual} {
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= $tolerance}
+}
+
+# HD3 REDUCTION OF IDEAL HALVES
+# 20 log10(cos(phi/2) / cos(3 phi/2)), Design of Spectral Filtering Wireless
+# Transmitters, Section 2.4, Eq. 2.18.
+
+test model-1.1 {second half at 60 degrees cancels HD3} -body {
+    set result [model [case_file at60 [modelcases::uniform] [modelcases::uniform] [modelcases::landing 60.0 2.092]]]
+    list [figure $result best_code] [expr {[figure $result hd3_reduction_db] >= 60.0}]
+} -result {43 1}
+
+test model-1.2 {second half at 59 degrees gives 30.44 dB} -body {
+    set result [model [case_file at59 [modelcases::uniform] [modelcases::uniform] [modelcases::landing 59.0 2.092]]]
+    list [figure $result best_code] [within 0.02 30.4356 [figure $result hd3_reduction_db]]
+} -result {43 1}
+
+test model-1.3 {second half at 61 degrees gives 30.35 dB} -body {
+    set result [model [case_file at61 [modelcases::uniform] [modelcases::uniform] [modelcases::landing 61.0 2.092]]]
+    list [figure $result best_code] [within 0.02 30.3480 [figure $result hd3_reduction_db]]
+} -result {43 1}
+
+# Table 2.1 of the same text: a step of 2.092 degrees guarantees 30 dB.
+test model-1.4 {step of 2.092 degrees, half a step from 60 degrees} -body {
+    set result [model [case_file table [modelcases::uniform] [modelcases::uniform] [modelcases::landing [expr {60.0 - 2.092 / 2}] 2.092]]]
+    list [figure $result best_code] [within 0.05 30.0 [figure $result hd3_reduction_db]] \
+        [within 1e-3 [expr {60.0 - 2.092 / 2}] [figure $result best_offset_deg]]
+} -result {43 1 1}
+
+# UNIT CURRENTS
+# The sample's units bend the law through W(k); the nominal units and the
+# measured ends leave no residual.
+
+proc doubled {unit} {
+    set currents [modelcases::uniform]
+    lset currents $unit [expr {2 * $modelcases::unit}]
+    return $currents
+}
+
+test model-2.1 {unit 20 at twice its current doubles the step at code 21} -body {
+    set result [model [case_file double20 [doubled 20] [modelcases::uniform] [modelcases::ends]]]
+    set nominal [expr {90.0 / 65}]
+    set step21 [expr {[figure $result model_phase_deg_21] - [figure $result model_phase_deg_20]}]
+    set step20 [expr {[figure $result model_phase_deg_20] - [figure $result model_phase_deg_19]}]
+    list [figure $result max_step_code] [within 1e-3 $nominal [expr {$step21 - $step20}]] \
+        [within 1e-3 [expr {2 * $nominal}] [figure $result max_step_deg]]
+} -result {21 1 1}
+
+test model-2.2 {unit 50 at twice its current, the largest step found late in the quadrant} -body {
+    set result [model [case_file double50 [doubled 50] [modelcases::uniform] [modelcases::ends]]]
+    list [figure $result max_step_code] [within 1e-3 [expr {180.0 / 65}] [figure $result max_step_deg]]
+} -result {51 1}
+
+test model-2.3 {uniform units step by 90/64 degrees} -body {
+    set result [model [case_file uniform [modelcases::uniform] [modelcases::uniform] [modelcases::ends]]]
+    within 1e-3 1.40625 [figure $result max_step_deg]
+} -result 1
+
+test model-2.4 {a measured residual bends the law between measured codes} -body {
+    set law [list 0 20.0 50.0 32 [expr {20.0 + 45.0 + 2.0}] 50.0 63 [expr {20.0 + 90.0 * 63 / 64}] 50.0]
+    set result [model [case_file bent [modelcases::uniform] [modelcases::uniform] $law]]
+    list [within 1e-3 [expr {90.0 * 16 / 64 + 1.0}] [expr {[figure $result model_phase_deg_16] - [figure $result model_phase_deg_0]}]] \
+        [within 1e-3 [expr {90.0 / 64 + 2.0 / 32}] [figure $result max_step_deg]]
+} -result {1 1}
+
+# BAD INPUT
+
+test model-3.1 {missing parameter file} -body {
+    lassign [model [file join $scratch none.params]] status text
+    list $status [string match "*parameter file*none.params is missing*" $text]
+} -result {1 1}
+
+test model-3.2 {garbled current} -body {
+    set path [case_file garbled [modelcases::uniform] [modelcases::uniform] [modelcases::ends]]
+    set channel [open $path a]
+    puts $channel "unit 3 three"
+    close $channel
+    lassign [model $path] status text
+    list $status [string match "*line 132*'unit' takes a code and a current*" $text]
+} -result {1 1}
+
+test model-3.3 {unknown code} -body {
+    lassign [model [case_file unknown [modelcases::uniform] [modelcases::uniform] \
+        [concat [modelcases::ends] {70 100.0 50.0}]]] status text
+    list $status [string match "*unknown code 70*" $text]
+} -result {1 1}
+
+test model-3.4 {a unit without a current} -body {
+    lassign [model [case_file short [lrange [modelcases::uniform] 0 62] [modelcases::uniform] [modelcases::ends]]] status text
+    list $status [string match "*no current for unit 63*" $text]
+} -result {1 1}
+
+test model-3.5 {code 63 not measured} -body {
+    lassign [model [case_file open [modelcases::uniform] [modelcases::uniform] {0 20.0 50.0}]] status text
+    list $status [string match "*codes 0 and 63 must both be measured*" $text]
+} -result {1 1}
+
+test model-3.6 {unknown key} -body {
+    set path [case_file key [modelcases::uniform] [modelcases::uniform] [modelcases::ends]]
+    set channel [open $path a]
+    puts $channel "offset 3 1.0"
+    close $channel
+    lassign [model $path] status text
+    list $status [string match "*unknown key 'offset'*" $text]
+} -result {1 1}
+
+test model-3.7 {Icarus not found} -body {
+    set path [case_file noicarus [modelcases::uniform] [modelcases::uniform] [modelcases::ends]]
+    set saved $env(PATH)
+    set env(PATH) /nonexistent
+    set result [model $path]
+    set env(PATH) $saved
+    lassign $result status text
+    list $status [string match "*iverilog failed*" $text]
+} -result {1 1}
+
+test model-3.8 {empty parameter file} -body {
+    set path [file join $scratch empty.params]
+    close [open $path w]
+    lassign [model $path] status text
+    list $status [string match "*is empty*" $text]
+} -result {1 1}
+
+file delete -force $scratch
+cleanupTests
