@@ -33,12 +33,10 @@ xq0 quad0 quadb vdd vss sg13g2_inv_1
 xq1 quad1 quadb vdd vss sg13g2_inv_1
 
 * LO PHASES THROUGH 50 OHM, 40 PS EDGES
-* lo_in and lo_qn start high, so the operating point has one device of every
-* switching pair on, as in running, and the core settles sooner.
 vlo_ip lo_ip_s 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
 vlo_qp lo_qp_s 0 pulse(0 {vdd} {per/4} 40p 40p {per/2-40p} {per})
-vlo_in lo_in_s 0 pulse({vdd} 0 0 40p 40p {per/2-40p} {per})
-vlo_qn lo_qn_s 0 pulse({vdd} 0 {per/4} 40p 40p {per/2-40p} {per})
+vlo_in lo_in_s 0 pulse(0 {vdd} {per/2} 40p 40p {per/2-40p} {per})
+vlo_qn lo_qn_s 0 pulse(0 {vdd} {3*per/4} 40p 40p {per/2-40p} {per})
 rlo_ip lo_ip_s lo_ip 50
 rlo_qp lo_qp_s lo_qp 50
 rlo_in lo_in_s lo_in 50

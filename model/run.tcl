@@ -7,13 +7,13 @@ namespace eval model {
     variable frequency 1.2e9
     variable units 64
 
-    # Codes read in the block run, in the order they are reached. Each is
-    # held for the cycles given beside it and read in its last cycle.
+    # Codes read in the block run, in the order they are reached, each with
+    # the cycles it is held. Code 0 is held from the operating point until
+    # its phase has settled within about 0.05 degree at tt, and every other
+    # code is read in its last cycle, when the residue of the code change is
+    # under about 0.1 degree. Code 40 is the code nearest 60 degrees at tt.
     variable schedule {
-        0 24
-        4 4  8 4  16 4  24 4  32 4
-        38 3  39 3  40 3  41 3  42 3  43 3  44 3  45 3  46 3  47 3  48 3
-        56 4  60 4  63 4
+        0 28  12 4  24 4  34 4  40 4  46 4  54 4  63 4
     }
 
     # Units move this long after the lo_ip source edge, the instant at which
@@ -415,7 +415,9 @@ proc model::main {argv} {
     }
 }
 
-if {[catch {model::main $argv} message]} {
-    puts stderr "model/run.tcl: $message"
-    exit 1
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main $argv} message]} {
+        puts stderr "model/run.tcl: $message"
+        exit 1
+    }
 }
