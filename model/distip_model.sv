@@ -213,8 +213,7 @@ module distip_model;
     endtask
 
     // ONE LO PERIOD OF BOTH HALVES
-    // Each LO is high for its duty around the centre of its pulse. Levels are
-    // set unarmed at the start of the period, then every edge inside it is met.
+    // Each LO is high for its duty around the centre of its pulse.
     function automatic real wrap_fs(input real time_fs);
         return time_fs - PERIOD_FS * $floor(time_fs / PERIOD_FS);
     endfunction
@@ -251,9 +250,10 @@ module distip_model;
                 order[j - 1] = swap;
             end
 
+        // levels at the end of the previous period, so an edge at time 0 is met
         armed = 1'b0;
-        lo_first = level_at(rise[0], fall[0], 0.0);
-        lo_second = level_at(rise[1], fall[1], 0.0);
+        lo_first = level_at(rise[0], fall[0], PERIOD_FS - 0.5);
+        lo_second = level_at(rise[1], fall[1], PERIOD_FS - 0.5);
         #1;
         meter.clear(drain_sum);
         armed = 1'b1;

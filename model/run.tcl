@@ -8,12 +8,13 @@ namespace eval model {
     variable units 64
 
     # Codes read in the block run, in the order they are reached, each with
-    # the cycles it is held. Code 0 is held from the operating point until
-    # its phase has settled within about 0.05 degree at tt, and every other
-    # code is read in its last cycle, when the residue of the code change is
-    # under about 0.1 degree. Code 40 is the code nearest 60 degrees at tt.
+    # the cycles it is held, read in its last cycle. Code 0 is held from the
+    # operating point until its phase is within about 0.05 degree of settled at
+    # tt. A step up from code 0 overshoots by about 0.45 degree and decays over
+    # some ten cycles, so code 12 is held longer. Code 63 is held longer
+    # because bus B, with one unit left on it, settles slowly.
     variable schedule {
-        0 28  12 4  24 4  34 4  40 4  46 4  54 4  63 4
+        0 28  12 8  24 4  40 4  54 4  63 6
     }
 
     # Units move this long after the lo_ip source edge, the instant at which

@@ -72,6 +72,19 @@ test model-1.4 {step of 2.092 degrees, half a step from 60 degrees} -body {
         [within 1e-3 [expr {60.0 - 2.092 / 2}] [figure $result best_offset_deg]]
 } -result {43 1 1}
 
+# Code 0 centred at 90 degrees with 50 % duty rises exactly at the start of
+# the period, where the meter must still count the edge.
+test model-1.5 {an edge at the start of the period} -body {
+    set law {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend law $code [expr {90.0 + $code * 90.0 / 64}] 50.0
+    }
+    set result [model [case_file edge [modelcases::uniform] [modelcases::uniform] $law]]
+    set radians [expr {acos(-1) / 180.0 * 43 * 90.0 / 64}]
+    set expected [expr {-20.0 * log10(abs(cos(1.5 * $radians)) / cos(0.5 * $radians))}]
+    list [figure $result best_code] [within 0.01 $expected [figure $result hd3_reduction_db]]
+} -result {43 1}
+
 # UNIT CURRENTS
 # The sample's units bend the law through W(k); the nominal units and the
 # measured ends leave no residual.
