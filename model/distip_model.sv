@@ -144,9 +144,7 @@ module distip_model;
     // measured codes are taken against the nominal DAC of the transient, so a
     // sample's mismatch enters through W alone.
     task automatic build_law();
-        int count;
-        int knot [UNITS];
-        real curvature [UNITS], lower [UNITS], diagonal [UNITS], upper [UNITS], rhs [UNITS];
+        int below, above;
 
         weight[0] = 0.0;
         nominal_weight[0] = 0.0;
@@ -160,53 +158,19 @@ module distip_model;
             if (measured[k])
                 residual[k] = measured_phase[k] - phi0 - 90.0 * nominal_weight[k] / nominal_weight[UNITS];
 
-        // natural cubic spline through the residuals, linear duty between them
-        count = 0;
-        for (int k = 0; k < UNITS; k++)
+        // residual and duty linear between measured codes
+        below = 0;
+        for (int k = 0; k < UNITS; k++) begin
             if (measured[k]) begin
-                knot[count] = k;
-                count++;
+                below = k;
+                duty[k] = measured_duty[k];
+                continue;
             end
-        curvature[0] = 0.0;
-        curvature[count - 1] = 0.0;
-        for (int i = 1; i < count - 1; i++) begin
-            real left, right;
-            left = knot[i] - knot[i - 1];
-            right = knot[i + 1] - knot[i];
-            lower[i] = left;
-            diagonal[i] = 2.0 * (left + right);
-            upper[i] = right;
-            rhs[i] = 6.0 * ((residual[knot[i + 1]] - residual[knot[i]]) / right
-                          - (residual[knot[i]] - residual[knot[i - 1]]) / left);
+            above = k + 1;
+            while (!measured[above]) above++;
+            residual[k] = residual[below] + (residual[above] - residual[below]) * (k - below) / (above - below);
+            duty[k] = measured_duty[below] + (measured_duty[above] - measured_duty[below]) * (k - below) / (above - below);
         end
-        for (int i = 2; i < count - 1; i++) begin
-            real factor;
-            factor = lower[i] / diagonal[i - 1];
-            diagonal[i] -= factor * upper[i - 1];
-            rhs[i] -= factor * rhs[i - 1];
-        end
-        for (int i = count - 2; i >= 1; i--)
-            curvature[i] = (rhs[i] - (i < count - 2 ? upper[i] * curvature[i + 1] : 0.0)) / diagonal[i];
-
-        for (int i = 0; i < count - 1; i++) begin
-            int below, above;
-            real width;
-            below = knot[i];
-            above = knot[i + 1];
-            width = above - below;
-            for (int k = below + 1; k < above; k++) begin
-                real to_above, from_below;
-                to_above = above - k;
-                from_below = k - below;
-                residual[k] = curvature[i] * to_above ** 3 / (6.0 * width)
-                            + curvature[i + 1] * from_below ** 3 / (6.0 * width)
-                            + (residual[below] / width - curvature[i] * width / 6.0) * to_above
-                            + (residual[above] / width - curvature[i + 1] * width / 6.0) * from_below;
-                duty[k] = measured_duty[below] + (measured_duty[above] - measured_duty[below]) * from_below / width;
-            end
-            duty[below] = measured_duty[below];
-        end
-        duty[UNITS - 1] = measured_duty[UNITS - 1];
 
         for (int k = 0; k < UNITS; k++)
             phase[k] = phi0 + 90.0 * quadrant + 90.0 * weight[k] / weight[UNITS] + residual[k];

@@ -114,16 +114,12 @@ test model-2.3 {uniform units step by 90/64 degrees} -body {
     within 1e-3 1.40625 [figure $result max_step_deg]
 } -result 1
 
-# Natural cubic spline through residuals of 0, 2 and 0 degrees at codes 0, 32
-# and 63, written out for these three knots.
-test model-2.4 {a measured residual bends the law along a natural spline} -body {
+test model-2.4 {a measured residual bends the law linearly between measured codes} -body {
     set law [list 0 20.0 50.0 32 [expr {20.0 + 45.0 + 2.0}] 50.0 63 [expr {20.0 + 90.0 * 63 / 64}] 50.0]
     set result [model [case_file bent [modelcases::uniform] [modelcases::uniform] $law]]
-    set curvature [expr {6.0 * ((0.0 - 2.0) / 31 - 2.0 / 32) / (2.0 * (32 + 31))}]
-    set at16 [expr {$curvature * 16.0 ** 3 / (6.0 * 32) + (2.0 / 32 - $curvature * 32 / 6.0) * 16}]
     set zero [figure $result model_phase_deg_0]
-    list [within 1e-3 [expr {90.0 * 16 / 64 + $at16}] [expr {[figure $result model_phase_deg_16] - $zero}]] \
-        [within 1e-3 47.0 [expr {[figure $result model_phase_deg_32] - $zero}]]
+    list [within 1e-3 [expr {90.0 * 16 / 64 + 1.0}] [expr {[figure $result model_phase_deg_16] - $zero}]] \
+        [within 1e-3 [expr {90.0 / 64 + 2.0 / 32}] [figure $result max_step_deg]]
 } -result {1 1}
 
 # BAD INPUT
