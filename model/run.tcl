@@ -168,7 +168,9 @@ proc model::core_deck {header netlist} {
         append text "rsb$unit sb$unit sgb$source $steering_resistance\n"
     }
 
-    set stop [expr {$cycle * $period}]
+    # A quarter period past the last window, because the windows follow the
+    # settled phase, which reaches 290 degrees at ss.
+    set stop [expr {($cycle + 1.25) * $period}]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave v(lo_ip) v(out)\n"
     append text "tran 10p $stop\nwrdata waves.txt v(lo_ip) v(out)\n.endc\n.end\n"
 
