@@ -168,8 +168,8 @@ proc model::core_deck {header netlist} {
         append text "rsb$unit sb$unit sgb$source $steering_resistance\n"
     }
 
-    # A quarter period past the last window, because the windows follow the
-    # settled phase, which reaches 290 degrees at ss.
+    # The run ends 1.25 periods after the last held cycle, because the windows
+    # follow the settled phase, which is near 290 degrees at ss.
     set stop [expr {($cycle + 1.25) * $period}]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave v(lo_ip) v(out)\n"
     append text "tran 10p $stop\nwrdata waves.txt v(lo_ip) v(out)\n.endc\n.end\n"
