@@ -180,5 +180,59 @@ test model-3.8 {empty parameter file} -body {
     list $status [string match "*is empty*" $text]
 } -result {1 1}
 
+# RUNNER
+
+source [file join $root model run.tcl]
+
+test model-4.1 {a sample header gets the corner's own libraries} -body {
+    set path [file join $scratch sample_header.spice]
+    set channel [open $path w]
+    puts $channel "* tt sample 3"
+    puts $channel ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch"
+    puts $channel ".lib /kit/models/cornerRES.lib res_typ_mismatch"
+    puts $channel ".lib /kit/models/cornerDIO.lib dio_tt"
+    puts $channel ".option seed=3"
+    close $channel
+    set text [model::nominal_header $path]
+    list [regexp -line {^\.lib /kit/models/cornerMOSlv\.lib mos_tt$} $text] \
+        [regexp -line {^\.lib /kit/models/cornerRES\.lib res_typ$} $text] \
+        [regexp {_mismatch} $text]
+} -result {1 1 0}
+
+test model-4.2 {a mismatch library that cannot be replaced is an error} -body {
+    set path [file join $scratch odd_header.spice]
+    set channel [open $path w]
+    puts $channel ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch extra"
+    close $channel
+    list [catch {model::nominal_header $path} message] [string match "*mismatch library is left*" $message]
+} -result {1 1}
+
+# The largest model error is found whichever code carries it and whatever its sign.
+proc law_pair {code offset} {
+    set model {}
+    set sweep [dict create]
+    for {set k 0} {$k < 64} {incr k} {
+        lappend model $k [expr {10.0 + 1.4 * $k}] 50.0
+        dict set sweep $k [expr {200.0 + 1.4 * $k + ($k == $code ? $offset : 0.0)}]
+    }
+    return [list $model $sweep]
+}
+
+test model-4.3 {model error of 0.5 degree at code 20, sweep high} -body {
+    lassign [model::error_against {*}[law_pair 20 0.5]] largest worst
+    list [format %.4f $largest] $worst
+} -result {0.5000 20}
+
+test model-4.4 {model error of 0.3 degree at code 50, sweep low} -body {
+    lassign [model::error_against {*}[law_pair 50 -0.3]] largest worst
+    list [format %.4f $largest] $worst
+} -result {0.3000 50}
+
+test model-4.5 {a sweep without code 17 is an error} -body {
+    lassign [law_pair 20 0.5] model sweep
+    dict unset sweep 17
+    list [catch {model::error_against $model $sweep} message] $message
+} -result {1 {the sweep printed no phase for code 17}}
+
 file delete -force $scratch
 cleanupTests

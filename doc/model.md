@@ -1,11 +1,12 @@
 # Real-number model
 
 The model predicts the phase of every code of one quadrant at 1.2 GHz, band 1,
-and the HD3 reduction of two matched SCPA halves driven by it. It is written in
-SystemVerilog with `real` signals (`model/distip_model.sv`) and runs in Icarus
-(`iverilog -g2012`). The Tcl runner `model/run.tcl` makes its parameters from
-block runs at the corner and sample it is given, writes them to a parameter
-file and runs the model.
+and the HD3 reduction of two matched SCPA halves driven at two of those
+phases. It is written in SystemVerilog with `real` signals
+(`model/distip_model.sv`) and runs in Icarus (`iverilog -g2012`). The Tcl
+runner `model/run.tcl` makes its parameters from block runs at the corner and
+sample it is given, writes them to a parameter file, runs the model and prints
+its figures.
 
 ## Phase law
 
@@ -16,76 +17,129 @@ The phase of code k in quadrant q is
 - W(k) is the sum of the first k unit currents from the DC run of the sample,
   so a sample's unit mismatch enters the law through W alone.
 - phi0 is the measured phase of code 0.
-- s(k) is a natural cubic spline through the residuals of the measured codes,
+- s(k) interpolates linearly between the residuals of the measured codes,
   r(m) = phase(m) - phi0 - 90 Wn(m) / Wn(64), where Wn comes from the DC run
   without mismatch. The transient that measures the codes also runs without
   mismatch, so its residuals are taken against its own DAC.
 
-The duty of each code is interpolated linearly between the measured codes.
-The largest step is the largest |phase(k) - phase(k - 1)| for k = 1 to 63.
+The duty of each code is interpolated in the same way. The largest step is
+the largest |phase(k) - phase(k - 1)| for k = 1 to 63.
+
+We first interpolated s(k) with a natural cubic spline. Against the sweep of
+the CI run of commit f216d24 at tt, the spline through the measured codes of
+the tt run below missed by up to 0.61 degree (code 6), and linear
+interpolation through the same codes by 0.47 (code 9), because the spline
+overshoots between codes whose residuals carry read errors of 0.1 to 0.4
+degree. The model therefore interpolates linearly.
 
 ## HD3 prediction
 
 Two behavioural SCPA halves of equal amplitude follow their LO, each high for
-its duty around the centre of its pulse. The first half runs on code 0 and the
-second on code c. The harmonic meter reads the fundamental and the third
-harmonic of their sum over one LO period. Both halves are piecewise constant,
-so each Fourier coefficient is the sum over the edges of the jump times
-exp(-j n w t), divided by j 2 pi n. The meter is exact up to the 1 fs time
-step of the model.
+the duty of its code around the centre of its pulse. The first half runs on
+code 0 and the second on code c. The harmonic meter reads the fundamental and
+the third harmonic of their sum over one LO period. Both halves are piecewise
+constant, so each Fourier coefficient is the sum over the edges of the jump
+times exp(-j n w t), divided by j 2 pi n. The meter is exact up to the 1 fs
+time step of the model.
 
 The HD3 reduction is HD3 of the two halves in phase (both on code 0) over HD3
-at code c, in dB, which is Eq. 2.18 of Design of Spectral Filtering Wireless
-Transmitters (Section 2.4) for ideal halves. The model reports the best code
-over the quadrant, which always lies next to 60 degrees.
+at code c, in dB. For ideal halves this is Eq. 2.18 of Design of Spectral
+Filtering Wireless Transmitters (Section 2.4). The model reports the best code
+of the quadrant, which always lies next to 60 degrees, with its offset from
+code 0.
 
 ## Parameters
 
 | Parameter | Block run | Devices |
 |---|---|---|
-| Unit currents of W(k) | DC, bias and DAC, each unit steered to bus A in turn, buses held at 0.4 V (`model/units.spice`) | the corner with the sample's mismatch |
+| Unit currents of W(k) | DC, bias and DAC, each unit steered to bus A in turn, buses held at 0.4 V (`model/units.spice`) | the corner, with the sample's mismatch |
 | Unit currents of Wn(k) | the same DC run | the corner without mismatch |
 | phi0, measured phases and duties | transient of the core without the decoder (`model/core.spice`), described below | the corner without mismatch |
 
 Every `model` run, nominal or sample, makes its own DC runs and its own
 transient, because benches share no results. A nominal run uses one DC run for
-both W and Wn. The nominal header is the bench header with the mismatch
-libraries replaced by the corner's own.
+both W and Wn. The runner writes the nominal header from the bench header by
+putting the corner's own libraries in place of the mismatch libraries.
 
-The runner fails with a message on a failed simulation, an error in a log, a
-missing measurement, a window that is not a scheduled code, a missing or
-garbled parameter file, and a code outside 0 to 63.
+The runner fails with a message on a failed simulation, an error line in a
+log, a missing measurement, a window that is not a scheduled code, a missing
+or garbled parameter file, a code outside 0 to 63 and a failed Icarus run.
 
 ## Block run of the core
 
 The core is the bias, the DAC (drawn and extracted), both integrators, the
 summer, the comparator and the buffer into the PA LO driver, driven by the LO
 through 50 ohm with 40 ps edges as in the other benches. The decoder is left
-out. Each steering gate is driven through 1 kohm from a source per code change
-with 40 ps edges, which moves the units 117 ps after the lo_ip source edge, as
-the decoder does in the sweeps.
+out. Each steering gate is driven through 1 kohm from a source per code
+change with 40 ps edges. The units move 117 ps after the lo_ip source edge,
+where the decoder moves them in the sweeps.
 
 One transient holds code 0 from the operating point and then steps up through
 the measured codes. Each code is read in the last cycle of its hold:
 
 | Code | 0 | 12 | 24 | 34 | 40 | 46 | 54 | 63 |
 |---|---|---|---|---|---|---|---|---|
-| Cycles held | 28 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| Cycles held | 28 | 8 | 4 | 4 | 4 | 4 | 4 | 6 |
 
-Twenty held codes from their own operating points cost about 20 times the
-settling of one, so we measured how fast a code settles before choosing the
-schedule. The runs below are scratch decks of this core at tt (work tree of
-branch model, schematic blocks with the extracted array):
+Twenty codes held from their own operating points would cost about twenty
+times the settling of one, so we measured how fast the core settles before
+choosing the schedule. The runs below are scratch decks of this core at tt in
+the work tree of branch model, with the schematic blocks and the extracted
+array:
 
-- From the operating point, code 0 reads 66.8 degrees after 15 cycles, 69.85
-  after 24, 70.09 after 27 and 70.14 after 30, then falls by about 0.01 degree
-  a cycle while vbn settles. The comparator's coupled inputs and vbn are the
-  slow nodes. Starting the four LO phases at vdd/2, or with lo_in and lo_qn
-  high, did not shorten the settling (66.84 and 66.69 degrees at cycles 15
-  and 16 against 66.80), so the LO starts as in the other benches.
-- After a step of 8 to 16 codes the reading comes within about 0.1 degree of
-  its final value in the fourth cycle, and after a step of one code in the
-  third. A code read in the third cycle after a 6-code step (40 and 46) read
-  about 0.45 degree lower than in the fourth.
+- From the operating point, code 0 reads 66.80 degrees after 15 cycles, 69.85
+  after 24, 70.09 after 27 and 70.14 after 30. It then falls by about 0.01
+  degree a cycle while vbn settles. The coupled comparator inputs and vbn are
+  the slow nodes. Starting the four LO phases at vdd/2, or with lo_in and
+  lo_qn high, did not shorten the settling (66.84 and 66.69 degrees at cycles
+  15 and 16 against 66.80), so the LO starts as in the other benches.
+- A step up from code 0 overshoots. Code 12 reads 88.66 degrees in the third
+  and fourth cycles after the step, 88.36 in the eighth and 88.22 in the
+  tenth. The held law puts it near 88.2. A step from 0 to 4 reads 0.3 degree
+  high in the third cycle. Code 12 is therefore held for 8 cycles.
+- At codes 32 and above the reading lags. After a step of 6 codes, code 40
+  reads 129.41 degrees in the third cycle and 129.87 in the fourth. After a
+  step of 16 codes it reads 129.52 in the fourth cycle and 130.05 in the
+  fifth, so the steps are kept to 10 codes or less there. Code 63 reads
+  158.59 degrees in the fourth cycle after a step of 9 codes, 159.21 in the
+  sixth, and 159.58 held for 40 ns.
 
-[AGREEMENT AND CPU FIGURES FOLLOW]
+The held phases quoted come from `signoff sim signoff/distip.toml law_1g2
+--corner tt` (work tree of branch model at commit 3b075b9, schematic blocks,
+extracted array): 70.02, 82.03, 94.31, 117.99, 130.16, 142.20 and 159.58
+degrees at codes 0, 8, 16, 32, 40, 48 and 63.
+
+## Figures
+
+Figures of `signoff sim signoff/distip.toml model --corner tt,ss --samples 0`
+at commit f47db6f and `--corner ff --samples 0` at commit c504ab6 (model, with
+its parameters from the schematic blocks and the extracted array):
+
+| Corner | max_step_deg | Code | hd3_reduction_db | Best code | Its offset (deg) |
+|---|---|---|---|---|---|
+| tt | 1.548 | 36 | 42.67 | 40 | 59.81 |
+| ss | 1.867 | 2 | 40.02 | 37 | 60.33 |
+| ff | FF_STEP | FF_CODE | FF_HD3 | FF_BEST | FF_OFFSET |
+
+SAMPLES_TABLE
+
+The largest step of the model is the largest step of a smooth law plus the
+unit mismatch. The sweeps also show steps that differ by up to 0.5 degree
+between neighbouring codes (1.24 and 1.77 degrees at codes 6 and 7 at tt),
+which eight measured codes cannot follow, so the model's step lies below the
+sweep's (1.548 against 1.770 at tt).
+
+## Agreement with the sweep
+
+sweep_1g2 runs the model as above and then the 64-code sweep, and prints
+model_error_deg, the largest difference between the model and the sweep over
+the 64 codes. Both laws are referred to their own code 0. The model's phi0
+comes from the core without the decoder, and its absolute phase need not be
+the sweep's. Fitting phi0 to the sweep would take a figure from the run that
+the model is compared with, and would hide a lag that grows along the sweep.
+
+AGREEMENT
+
+## CPU time
+
+CPU_TIME
