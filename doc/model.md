@@ -87,16 +87,17 @@ choosing the schedule. The runs below are scratch decks of this core at tt in
 the work tree of branch model, with the schematic blocks and the extracted
 array:
 
-- From the operating point, code 0 reads 66.80 degrees after 15 cycles, 69.85
-  after 24, 70.09 after 27 and 70.14 after 30. It then falls by about 0.01
+- From the operating point, code 0 reads 66.80 degrees in cycle 15 (counted
+  from 0), 69.85 in cycle 24, 70.09 in cycle 27 and 70.14 in cycle 30. It then falls by about 0.01
   degree a cycle while vbn settles. The coupled comparator inputs and vbn are
   the slow nodes. Starting the four LO phases at vdd/2, or with lo_in and
   lo_qn high, did not shorten the settling (66.84 and 66.69 degrees at cycles
   15 and 16 against 66.80), so the LO starts as in the other benches.
-- A step up from code 0 overshoots. Code 12 reads 88.66 degrees in the third
-  and fourth cycles after the step, 88.36 in the eighth and 88.22 in the
-  tenth. The held law puts it near 88.2. A step from 0 to 4 reads 0.3 degree
-  high in the third cycle. Code 12 is therefore held for 8 cycles.
+- A step up from code 0 overshoots. Counting the cycle in which the units
+  move as the first, code 12 reads 88.66 degrees in the fourth and fifth
+  cycles, 88.36 in the eighth and 88.22 in the tenth. The held law puts it
+  near 88.2. A step from 0 to 4 reads 0.3 degree high in the fourth cycle.
+  Code 12 is therefore held for 8 cycles.
 - At codes 32 and above the reading lags. After a step of 6 codes, code 40
   reads 129.41 degrees in the third cycle and 129.87 in the fourth. After a
   step of 16 codes it reads 129.52 in the fourth cycle and 130.05 in the
@@ -119,9 +120,20 @@ its parameters from the schematic blocks and the extracted array):
 |---|---|---|---|---|---|
 | tt | 1.548 | 36 | 42.67 | 40 | 59.81 |
 | ss | 1.867 | 2 | 40.02 | 37 | 60.33 |
-| ff | FF_STEP | FF_CODE | FF_HD3 | FF_BEST | FF_OFFSET |
+| ff | 1.546 | 19 | 49.53 | 40 | 60.08 |
 
-SAMPLES_TABLE
+With unit mismatch, `signoff sim signoff/distip.toml model --corner tt
+--samples 3` at commit 5042fea gave (model, same sources; the unit spread of
+the three samples is 1.96, 1.94 and 1.60 %):
+
+| Sample | max_step_deg | Code | hd3_reduction_db | Best code | Its offset (deg) |
+|---|---|---|---|---|---|
+| 1 | 1.596 | 45 | 38.19 | 40 | 59.62 |
+| 2 | 1.589 | 36 | 38.77 | 40 | 59.65 |
+| 3 | 1.579 | 9 | 42.64 | 40 | 59.80 |
+
+The specification rows take 12 samples at tt for the step and 6 at every
+corner for HD3. Those were not run here.
 
 The largest step of the model is the largest step of a smooth law plus the
 unit mismatch. The sweeps also show steps that differ by up to 0.5 degree
@@ -138,8 +150,39 @@ comes from the core without the decoder, and its absolute phase need not be
 the sweep's. Fitting phi0 to the sweep would take a figure from the run that
 the model is compared with, and would hide a lag that grows along the sweep.
 
-AGREEMENT
+`signoff sim signoff/distip.toml sweep_1g2 --corner tt` at commit c85de67
+(sweep on the schematic blocks with the extracted array, model as above) gave
+model_error_deg = 0.364 at code 1, against the specification's 0.7. The model
+lies within +0.36 and -0.27 degree of the sweep at every code. The largest
+errors sit where the sweep's own steps jump (codes 1 and 6), and the model
+reads up to 0.27 degree below the sweep at codes 48 to 60. The sweep of this
+run equals the one of the CI run of commit f216d24 (largest step 1.770 at code
+7).
+
+The model does not predict the lag of the sweep against held codes (up to 0.55
+degree at tt, note on the sweep phase against held codes). Its own readings,
+taken four to eight cycles after a code change, lag in the same way at codes
+32 and above, though less. At code 63 the model reads 159.22 degrees, the
+sweep 159.01 and the held law 159.58, each against a code 0 within 0.07
+degree of 70.04.
 
 ## CPU time
 
-CPU_TIME
+One `model` run at tt took 80.6 CPU seconds (tclsh with its ngspice and Icarus
+runs, started by hand with the header and netlist of a `signoff sim` run, at
+commit c504ab6, with two other ngspice runs on the machine). The DC run takes
+about 2 seconds (a sample run makes two), Icarus about 1 second, and the
+transient of 52.7 ns the rest. That is 12 % over the 72 seconds that a model run may take at
+tt. Dropping code 24 or code 34 from the schedule would save about 5 seconds
+each, and holding code 0 for 26 cycles about 3 seconds with phi0 0.12 degree
+low. We have not made either cut.
+
+Times of the `signoff sim` runs above, each including the extraction of the
+array and with other runs sharing the machine:
+
+| Run | CPU seconds | Runs at once |
+|---|---|---|
+| model, tt and ss nominal | 193.6 | 2 |
+| model, ff nominal | 93.3 | 1 |
+| model, tt nominal and 3 samples | 456.6 | 4 |
+| sweep_1g2, tt (model and sweep) | 834.3 | 1 |
