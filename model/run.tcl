@@ -14,7 +14,7 @@ namespace eval model {
     # some ten cycles, so code 12 is held longer. Code 63 is held longer
     # because bus B, with one unit left on it, settles slowly.
     variable schedule {
-        0 28  12 8  24 4  34 4  40 4  46 4  54 4  63 6
+        0 28  12 8  34 4  40 4  46 4  54 4  63 6
     }
 
     # Units move this long after the lo_ip source edge, the instant at which
