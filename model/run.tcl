@@ -11,8 +11,8 @@ namespace eval model {
     # the cycles it is held, read in its last cycle. Code 0 is held from the
     # operating point until its phase is within about 0.05 degree of settled at
     # tt. A step up from code 0 overshoots by about 0.45 degree and decays over
-    # some ten cycles, so code 12 is held longer. Code 63 is held longer
-    # because bus B, with one unit left on it, settles slowly.
+    # some ten cycles, so code 12 is held longer. Code 63 settles slowly after
+    # a step and is held longer too.
     variable schedule {
         0 28  12 8  34 4  40 4  46 4  54 4  63 6
     }

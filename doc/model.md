@@ -77,9 +77,9 @@ where the decoder moves them in the sweeps.
 One transient holds code 0 from the operating point and then steps up through
 the measured codes. Each code is read in the last cycle of its hold:
 
-| Code | 0 | 12 | 24 | 34 | 40 | 46 | 54 | 63 |
-|---|---|---|---|---|---|---|---|---|
-| Cycles held | 28 | 8 | 4 | 4 | 4 | 4 | 4 | 6 |
+| Code | 0 | 12 | 34 | 40 | 46 | 54 | 63 |
+|---|---|---|---|---|---|---|---|
+| Cycles held | 28 | 8 | 4 | 4 | 4 | 4 | 6 |
 
 Twenty codes held from their own operating points would cost about twenty
 times the settling of one, so we measured how fast the core settles before
@@ -112,28 +112,27 @@ degrees at codes 0, 8, 16, 32, 40, 48 and 63.
 
 ## Figures
 
-Figures of `signoff sim signoff/distip.toml model --corner tt,ss --samples 0`
-at commit f47db6f and `--corner ff --samples 0` at commit c504ab6 (model, with
-its parameters from the schematic blocks and the extracted array):
+Figures of `signoff sim signoff/distip.toml model --corner tt --samples 3 -j 2`
+(nominal and three samples) and `--corner ss,ff --samples 0 -j 2`, both at
+commit 58cdc64 (model, with its parameters from the schematic blocks and the
+extracted array):
 
-| Corner | max_step_deg | Code | hd3_reduction_db | Best code | Its offset (deg) |
+| Run | max_step_deg | Code | hd3_reduction_db | Best code | Its offset (deg) |
 |---|---|---|---|---|---|
-| tt | 1.548 | 36 | 42.67 | 40 | 59.81 |
-| ss | 1.867 | 2 | 40.02 | 37 | 60.33 |
-| ff | 1.546 | 19 | 49.53 | 40 | 60.08 |
+| tt | 1.562 | 39 | 40.79 | 40 | 59.81 |
+| tt, sample 1 | 1.600 | 37 | 37.46 | 40 | 59.62 |
+| tt, sample 2 | 1.603 | 36 | 37.94 | 40 | 59.65 |
+| tt, sample 3 | 1.589 | 36 | 40.76 | 40 | 59.81 |
+| ss | 1.867 | 2 | 35.80 | 37 | 60.54 |
+| ff | 1.543 | 11 | 48.43 | 40 | 60.05 |
 
-With unit mismatch, `signoff sim signoff/distip.toml model --corner tt
---samples 3` at commit 5042fea gave (model, same sources; the unit spread of
-the three samples is 1.96, 1.94 and 1.60 %):
+The unit spread of the three samples is 1.96, 1.94 and 1.60 % (sigma over
+mean of the 64 units of their DC runs). The specification rows take 12
+samples at tt for the step and 6 at every corner for HD3. Those were not run
+here.
 
-| Sample | max_step_deg | Code | hd3_reduction_db | Best code | Its offset (deg) |
-|---|---|---|---|---|---|
-| 1 | 1.596 | 45 | 38.19 | 40 | 59.62 |
-| 2 | 1.589 | 36 | 38.77 | 40 | 59.65 |
-| 3 | 1.579 | 9 | 42.64 | 40 | 59.80 |
-
-The specification rows take 12 samples at tt for the step and 6 at every
-corner for HD3. Those were not run here.
+At ss the figures are not trustworthy, because code 0 has not settled when it
+is read (see the note on the model's block run at the slow corner).
 
 The largest step of the model is the largest step of a smooth law plus the
 unit mismatch. The sweeps also show steps that differ by up to 0.5 degree
