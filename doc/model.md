@@ -26,11 +26,12 @@ The duty of each code is interpolated in the same way. The largest step is
 the largest |phase(k) - phase(k - 1)| for k = 1 to 63.
 
 We first interpolated s(k) with a natural cubic spline. Against the sweep of
-the CI run of commit f216d24 at tt, the spline through the measured codes of
-the tt run below missed by up to 0.61 degree (code 6), and linear
-interpolation through the same codes by 0.47 (code 9), because the spline
-overshoots between codes whose residuals carry read errors of 0.1 to 0.4
-degree. The model therefore interpolates linearly.
+the CI run of commit f216d24 at tt, the spline through the eight codes of an
+earlier tt run (code 24 measured as well, code 12 held for 6 cycles) missed by
+up to 0.61 degree (code 6), and linear interpolation through the same codes by
+0.47 (code 9), because the spline overshoots between codes whose residuals
+carry read errors of 0.1 to 0.4 degree. The model therefore interpolates
+linearly.
 
 ## HD3 prediction
 
@@ -101,7 +102,9 @@ array:
 - At codes 32 and above the reading lags. After a step of 6 codes, code 40
   reads 129.41 degrees in the third cycle and 129.87 in the fourth. After a
   step of 16 codes it reads 129.52 in the fourth cycle and 130.05 in the
-  fifth, so the steps are kept to 10 codes or less there. Code 63 reads
+  fifth, so above code 34 the steps are kept to 9 codes or less. Code 34,
+  reached from code 12 in one step of 22 codes, reads 120.52 degrees, 0.08
+  below its reading after a step of 10 codes. Code 63 reads
   158.59 degrees in the fourth cycle after a step of 9 codes, 159.21 in the
   sixth, and 159.58 held for 40 ns.
 
@@ -149,12 +152,13 @@ comes from the core without the decoder, and its absolute phase need not be
 the sweep's. Fitting phi0 to the sweep would take a figure from the run that
 the model is compared with, and would hide a lag that grows along the sweep.
 
-`signoff sim signoff/distip.toml sweep_1g2 --corner tt` at commit c85de67
+`signoff sim signoff/distip.toml sweep_1g2 --corner tt` at commit 58cdc64
 (sweep on the schematic blocks with the extracted array, model as above) gave
 model_error_deg = 0.364 at code 1, against the specification's 0.7. The model
-lies within +0.36 and -0.27 degree of the sweep at every code. The largest
+lies within +0.36 and -0.29 degree of the sweep at every code. The largest
 errors sit where the sweep's own steps jump (codes 1 and 6), and the model
-reads up to 0.27 degree below the sweep at codes 48 to 60. The sweep of this
+reads up to 0.29 degree below the sweep at codes 48 to 60. The schedule with
+code 24 also measured (commit c85de67) gave the same 0.364 at code 1. The sweep of this
 run equals the one of the CI run of commit f216d24 (largest step 1.770 at code
 7).
 
@@ -167,21 +171,30 @@ degree of 70.04.
 
 ## CPU time
 
-One `model` run at tt took 80.6 CPU seconds (tclsh with its ngspice and Icarus
-runs, started by hand with the header and netlist of a `signoff sim` run, at
-commit c504ab6, with two other ngspice runs on the machine). The DC run takes
-about 2 seconds (a sample run makes two), Icarus about 1 second, and the
-transient of 52.7 ns the rest. That is 12 % over the 72 seconds that a model run may take at
-tt. Dropping code 24 or code 34 from the schedule would save about 5 seconds
-each, and holding code 0 for 26 cycles about 3 seconds with phi0 0.12 degree
-low. We have not made either cut.
+A `model` run at tt simulates 50.2 ns of the core, plus the DC run (about 2
+seconds, two in a sample run) and Icarus (about 1 second). CPU time on this
+shared machine moved with the load of the other runs. The runner at tt,
+started by hand with the header and netlist of a `signoff sim` run, took:
 
-Times of the `signoff sim` runs above, each including the extraction of the
-array and with other runs sharing the machine:
+| Schedule | Commit | CPU seconds | Load average |
+|---|---|---|---|
+| with code 24, 63.25 cycles | c504ab6 | 80.6 | about 5 |
+| with code 24, 63.25 cycles | c504ab6 | 128.9 | about 6 |
+| as above, 60.25 cycles | 58cdc64 | 127.3 | about 5 |
+
+The first two rows are the same run 15 minutes apart. Against the 72 seconds
+that a model run may take at tt, the run is 12 % over at best and 77 % over at
+worst. Dropping another code would save about 5 seconds, and holding code 0
+for 26 cycles about 3 seconds with phi0 0.12 degree low at tt. We have not
+made either cut, because the agreement with the sweep has 0.34 degree left
+and the slow corner already needs a longer hold of code 0 (note on the
+model's block run at the slow corner).
+
+Times of the `signoff sim` runs at commit 58cdc64, each including the
+extraction of the array, with other runs on the machine:
 
 | Run | CPU seconds | Runs at once |
 |---|---|---|
-| model, tt and ss nominal | 193.6 | 2 |
-| model, ff nominal | 93.3 | 1 |
-| model, tt nominal and 3 samples | 456.6 | 4 |
-| sweep_1g2, tt (model and sweep) | 834.3 | 1 |
+| model, ss and ff nominal | 177.4 | 2 |
+| model, tt nominal and 3 samples | 446.9 | 2 |
+| sweep_1g2, tt (model and sweep) | 889.5 | 1 |
