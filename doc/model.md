@@ -46,15 +46,14 @@ time step of the model.
 The HD3 reduction is HD3 of the two halves in phase (both on code 0) over HD3
 at code c, in dB. For ideal halves this is Eq. 2.18 of Design of Spectral
 Filtering Wireless Transmitters (Section 2.4). The model reports the best code
-of the quadrant, which always lies next to 60 degrees, with its offset from
-code 0.
+of the quadrant, which lies next to 60 degrees, with its offset from code 0.
 
 ## Parameters
 
 | Parameter | Block run | Devices |
 |---|---|---|
 | Unit currents of W(k) | DC, bias and DAC, each unit steered to bus A in turn, buses held at 0.4 V (`model/units.spice`) | the corner, with the sample's mismatch |
-| Unit currents of Wn(k) | the same DC run | the corner without mismatch |
+| Unit currents of Wn(k) | a second run of the same DC deck | the corner without mismatch |
 | phi0, measured phases and duties | transient of the core without the decoder (`model/core.spice`), described below | the corner without mismatch |
 
 Every `model` run, nominal or sample, makes its own DC runs and its own
@@ -72,8 +71,10 @@ The core is the bias, the DAC (drawn and extracted), both integrators, the
 summer, the comparator and the buffer into the PA LO driver, driven by the LO
 through 50 ohm with 40 ps edges as in the other benches. The decoder is left
 out. Each steering gate is driven through 1 kohm from a source per code
-change with 40 ps edges. The units move 117 ps after the lo_ip source edge,
-where the decoder moves them in the sweeps.
+change with 40 ps edges. The steering edges start 117 ps after the lo_ip
+source edge, so the units move close to where the decoder moves them in the
+sweeps (106 to 131 ps after lo_ip at the core, note on the sweep phase
+against held codes).
 
 One transient holds code 0 from the operating point and then steps up through
 the measured codes. Each code is read in the last cycle of its hold:
@@ -84,13 +85,13 @@ the measured codes. Each code is read in the last cycle of its hold:
 
 Twenty codes held from their own operating points would cost about twenty
 times the settling of one, so we measured how fast the core settles before
-choosing the schedule. The runs below are scratch decks of this core at tt in
-the work tree of branch model, with the schematic blocks and the extracted
-array:
+choosing the schedule. The runs below are scratch decks of this core and
+earlier schedules of the model bench, all at tt in the work tree of branch
+model, with the schematic blocks and the extracted array:
 
 - From the operating point, code 0 reads 66.80 degrees in cycle 15 (counted
-  from 0), 69.85 in cycle 24, 70.09 in cycle 27 and 70.14 in cycle 30. It then falls by about 0.01
-  degree a cycle while vbn settles. The coupled comparator inputs and vbn are
+  from 0), 69.85 in cycle 24, 70.09 in cycle 27 and 70.14 in cycle 30. It
+  then falls by about 0.01 degree a cycle while vbn settles. The coupled comparator inputs and vbn are
   the slow nodes. Starting the four LO phases at vdd/2, or with lo_in and
   lo_qn high, did not shorten the settling (66.84 and 66.69 degrees at cycles
   15 and 16 against 66.80), so the LO starts as in the other benches.
@@ -104,9 +105,9 @@ array:
   step of 16 codes it reads 129.52 in the fourth cycle and 130.05 in the
   fifth, so above code 34 the steps are kept to 9 codes or less. Code 34,
   reached from code 12 in one step of 22 codes, reads 120.52 degrees, 0.08
-  below its reading after a step of 10 codes. Code 63 reads
-  158.59 degrees in the fourth cycle after a step of 9 codes, 159.21 in the
-  sixth, and 159.58 held for 40 ns.
+  below its reading after a step of 10 codes. Code 63 reads 158.59 degrees
+  in the fourth cycle after a step of 9 codes, 159.21 in the sixth, and
+  159.58 held for 40 ns.
 
 The held phases quoted come from `signoff sim signoff/distip.toml law_1g2
 --corner tt` (work tree of branch model at commit 3b075b9, schematic blocks,
