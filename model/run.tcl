@@ -17,8 +17,8 @@ namespace eval model {
         0 28  12 8  34 4  40 4  46 4  54 4  63 6
     }
 
-    # Units move this long after the lo_ip source edge, the instant at which
-    # the decoder moves them in the sweeps (see the sweep timing in drive.spice).
+    # Steering edges start this long after the lo_ip source edge, so the units
+    # move close to where the decoder moves them in the sweeps.
     variable move_delay 117e-12
     variable steering_resistance 1k
 }
