@@ -20,12 +20,17 @@ cycles of its hold, read from the run's own waves (degrees):
 At ss code 0 is still rising by 0.86 degree a cycle when it is read, and at ff
 by 0.04. The model's code 63 lies 92.83 degrees after its code 0 at ss, against
 89.5 for held codes with the decoder (note on the sweep phase against held
-codes), so phi0 reads about 3.5 degrees low. Every other code is read later,
+codes), so phi0 reads several degrees low. Every other code is read later,
 when the core has settled further, so the whole law leans: the step of codes
 0 to 12 comes out 1.87 degrees at ss, and the best code for HD3 moves from
 about 40 to 37.
 
-HELD_SS
+Held codes of the same core at ss (`signoff sim signoff/distip.toml law_1g2
+--corner ss`, work tree of branch model at commit 2f8ea83, each code held 40 ns
+from its operating point) put code 0 at 186.03 degrees and code 40 at
+247.56. The model's run read 181.95 and 246.99, so its code 0 is 4.1 degrees
+low and its code 40 0.6 low. Code 40 lies 61.5 degrees after code 0 in the
+held law and 65.0 in the model.
 
 ## Cause
 
