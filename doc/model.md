@@ -118,22 +118,29 @@ degrees at codes 0, 8, 16, 32, 40, 48 and 63.
 
 Figures of `signoff sim signoff/distip.toml model --corner tt --samples 3 -j 2`
 (nominal and three samples) and `--corner ss,ff --samples 0 -j 2`, both at
-commit 58cdc64 (model, with its parameters from the schematic blocks and the
+commit d5e14c2 (model, with its parameters from the schematic blocks and the
 extracted array):
 
 | Run | max_step_deg | Code | hd3_reduction_db | Best code | Its offset (deg) |
 |---|---|---|---|---|---|
-| tt | 1.562 | 39 | 40.79 | 40 | 59.81 |
-| tt, sample 1 | 1.600 | 37 | 37.46 | 40 | 59.62 |
-| tt, sample 2 | 1.603 | 36 | 37.94 | 40 | 59.65 |
-| tt, sample 3 | 1.589 | 36 | 40.76 | 40 | 59.81 |
-| ss | 1.867 | 2 | 35.80 | 37 | 60.54 |
-| ff | 1.543 | 11 | 48.43 | 40 | 60.05 |
+| tt | 1.565 | 35 | 41.11 | 40 | 59.83 |
+| tt, sample 1 | 1.603 | 37 | 37.75 | 40 | 59.64 |
+| tt, sample 2 | 1.606 | 36 | 38.23 | 40 | 59.67 |
+| tt, sample 3 | 1.592 | 36 | 41.09 | 40 | 59.82 |
+| ss | 1.820 | 6 | 34.76 | 37 | 59.39 |
+| ff | 1.549 | 2 | 39.41 | 40 | 60.33 |
+
+The same runs at commit 58cdc64, before the bias changes of the merge, gave
+1.562, 1.600, 1.603 and 1.589 degrees and 40.79, 37.46, 37.94 and 40.76 dB at
+tt, 1.867 degrees and 35.80 dB at ss, and 1.543 degrees and 48.43 dB at ff.
+The HD3 figure moves by several dB when the best code lands a few hundredths
+of a degree closer to or further from 60 degrees, or when the duty of the two
+codes differs by a few tenths of a percent.
 
 The unit spread of the three samples is 1.96, 1.94 and 1.60 % (sigma over
-mean of the 64 units of their DC runs). The specification rows take 12
-samples at tt for the step and 6 at every corner for HD3. Those were not run
-here.
+mean of the 64 units of their DC runs at commit 58cdc64). The specification
+rows take 12 samples at tt for the step and 6 at every corner for HD3. Those
+were not run here.
 
 At ss the figures are not trustworthy, because code 0 has not settled when it
 is read (see the note on the model's block run at the slow corner).
