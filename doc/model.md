@@ -133,7 +133,7 @@ extracted array):
 The same runs at commit 58cdc64, before the bias changes of the merge, gave
 1.562, 1.600, 1.603 and 1.589 degrees and 40.79, 37.46, 37.94 and 40.76 dB at
 tt, 1.867 degrees and 35.80 dB at ss, and 1.543 degrees and 48.43 dB at ff.
-The HD3 figure moves by several dB when the best code lands a few hundredths
+The HD3 figure moves by several dB when the best code lands a few tenths
 of a degree closer to or further from 60 degrees, or when the duty of the two
 codes differs by a few tenths of a percent.
 
