@@ -160,15 +160,15 @@ comes from the core without the decoder, and its absolute phase need not be
 the sweep's. Fitting phi0 to the sweep would take a figure from the run that
 the model is compared with, and would hide a lag that grows along the sweep.
 
-`signoff sim signoff/distip.toml sweep_1g2 --corner tt` at commit 58cdc64
+`signoff sim signoff/distip.toml sweep_1g2 --corner tt` at commit d5e14c2
 (sweep on the schematic blocks with the extracted array, model as above) gave
-model_error_deg = 0.364 at code 1, against the specification's 0.7. The model
+model_error_deg = 0.364 at code 6, against the specification's 0.7. The model
 lies within +0.36 and -0.29 degree of the sweep at every code. The largest
 errors sit where the sweep's own steps jump (codes 1 and 6), and the model
-reads up to 0.29 degree below the sweep at codes 48 to 60. The schedule with
-code 24 also measured (commit c85de67) gave the same 0.364 at code 1. The sweep of this
-run equals the one of the CI run of commit f216d24 (largest step 1.770 at code
-7).
+reads up to 0.29 degree below the sweep at codes 48 to 60. The sweep's own
+largest step was 1.764 degrees (code 7). The same run at commit 58cdc64,
+before the bias changes of the merge, gave 0.364 at code 1, and so did the
+schedule with code 24 also measured (commit c85de67).
 
 The model does not predict the lag of the sweep against held codes (up to 0.55
 degree at tt, note on the sweep phase against held codes). Its own readings,
@@ -206,3 +206,5 @@ extraction of the array, with other runs on the machine:
 | model, ss and ff nominal | 177.4 | 2 |
 | model, tt nominal and 3 samples | 446.9 | 2 |
 | sweep_1g2, tt (model and sweep) | 889.5 | 1 |
+
+At commit d5e14c2 the same runs took 238.9, 524.0 and 1005.7 CPU seconds.
