@@ -18,7 +18,8 @@ cycles of its hold, read from the run's own waves (degrees):
 | ff | 3.06 | 4.46 | 4.78 | 4.90 | 4.98 |
 
 At ss code 0 is still rising by 0.86 degree a cycle when it is read, and at ff
-by 0.04. The model's code 63 lies 92.83 degrees after its code 0 at ss, against
+by 0.04. After the bias changes merged at commit d5e14c2 the ss run reads code
+0 at 179.20 degrees in cycle 27, still rising by 0.79 degree a cycle. The model's code 63 lies 92.83 degrees after its code 0 at ss, against
 89.5 for held codes with the decoder (note on the sweep phase against held
 codes), so phi0 reads several degrees low. Every other code is read later,
 when the core has settled further, so the whole law leans: the step of codes
