@@ -18,17 +18,18 @@ cycles of its hold, read from the run's own waves (degrees):
 | ff | 3.06 | 4.46 | 4.78 | 4.90 | 4.98 |
 
 At ss code 0 is still rising by 0.86 degree a cycle when it is read, and at ff
-by 0.04. After the bias changes merged at commit d5e14c2 the ss run reads code
-0 at 179.20 degrees in cycle 27, still rising by 0.79 degree a cycle. The model's code 63 lies 92.83 degrees after its code 0 at ss, against
-89.5 for held codes with the decoder (note on the sweep phase against held
-codes), so phi0 reads several degrees low. Every other code is read later,
+by 0.04. After the bias changes merged at commit d5e14c2 the ss run reads
+code 0 at 179.20 degrees in cycle 27, still rising by 0.79 degree a cycle.
+The model's code 63 lies 92.83 degrees after its code 0 at ss (commit
+58cdc64), against 89.5 for held codes with the decoder (note on the sweep
+phase against held codes), so phi0 reads several degrees low. Every other code is read later,
 when the core has settled further, so the whole law leans: the step of codes
 0 to 12 comes out 1.87 degrees at ss, and the best code for HD3 moves from
 about 40 to 37.
 
 Held codes of the same core at ss (`signoff sim signoff/distip.toml law_1g2
---corner ss`, work tree of branch model at commit 2f8ea83, each code held 40 ns
-from its operating point) put code 0 at 186.03 degrees and code 40 at
+--corner ss`, work tree of branch model before the merge, with the circuits of
+commit 3b075b9, each code held 40 ns from its operating point) put code 0 at 186.03 degrees and code 40 at
 247.56. The model's run read 181.95 and 246.99, so its code 0 is 4.1 degrees
 low and its code 40 0.6 low. Code 40 lies 61.5 degrees after code 0 in the
 held law and 65.0 in the model.
@@ -46,8 +47,8 @@ and lo_qn high, did not shorten it at tt (real-number model note).
 ## What would fix it
 
 - Hold code 0 until it settles at ss. The sweeps hold code 0 for 60 ns for the
-  same reason. At 48 cycles or more the tt run would take about 70 % more CPU
-  time than now, against a budget that it already exceeds.
+  same reason. At 48 cycles or more the tt run would take about a third more
+  CPU time than now, against a budget that it already exceeds.
 - Read code 64 (every unit on bus A) at the end of the run, where the core has
   settled, and take phi0 as its phase less 90 degrees. Code 64 is read after a
   step, so it carries the lag of code 63 (0.36 degree at tt), which would then
