@@ -149,7 +149,7 @@ The largest step of the model is the largest step of a smooth law plus the
 unit mismatch. The sweeps also show steps that differ by up to 0.5 degree
 between neighbouring codes (1.24 and 1.77 degrees at codes 6 and 7 at tt),
 which eight measured codes cannot follow, so the model's step lies below the
-sweep's (1.548 against 1.770 at tt).
+sweep's (1.565 against 1.764 at tt, commit d5e14c2).
 
 ## Agreement with the sweep
 
@@ -173,9 +173,9 @@ schedule with code 24 also measured (commit c85de67).
 The model does not predict the lag of the sweep against held codes (up to 0.55
 degree at tt, note on the sweep phase against held codes). Its own readings,
 taken four to eight cycles after a code change, lag in the same way at codes
-32 and above, though less. At code 63 the model reads 159.22 degrees, the
-sweep 159.01 and the held law 159.58, each against a code 0 within 0.07
-degree of 70.04.
+32 and above, though less. At code 63 the model of commit 58cdc64 reads
+159.22 degrees, the sweep 159.01 and the held law 159.58, each against a code
+0 within 0.07 degree of 70.04.
 
 ## CPU time
 
@@ -188,11 +188,10 @@ started by hand with the header and netlist of a `signoff sim` run, took:
 |---|---|---|---|
 | with code 24, 63.25 cycles | c504ab6 | 80.6 | about 5 |
 | with code 24, 63.25 cycles | c504ab6 | 128.9 | about 6 |
-| as above, 60.25 cycles | 58cdc64 | 127.3 | about 5 |
+| without code 24, 60.25 cycles | 58cdc64 | 127.3 | about 5 |
 
 The first two rows are the same run 15 minutes apart. Against the 72 seconds
-that a model run may take at tt, the run is 12 % over at best and 77 % over at
-worst. Dropping another code would save about 5 seconds, and holding code 0
+that a model run may take at tt, the runs were 12 to 79 % over. Dropping another code would save about 5 seconds, and holding code 0
 for 26 cycles about 3 seconds with phi0 0.12 degree low at tt. We have not
 made either cut, because the agreement with the sweep has 0.34 degree left
 and the slow corner already needs a longer hold of code 0 (note on the
