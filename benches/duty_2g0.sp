@@ -5,9 +5,11 @@ DISTIP duty cycle at codes 0 and 43 held, 2.0 GHz, band 3
 .param freq=2.0e9 per={1/freq}
 .param bandbit0=1 bandbit1=1
 .param rampfrom=1
-.param hold=60n settle=40n
-* The first code is held 60 ns from the operating point, because at ss the
-* phase still moves by about 0.13 degree between 40 and 50 ns.
+.param hold=28n settle=22n
+* The holds are set by the duty at ss, which settles to within 0.05 % by 28 ns
+* from the operating point and 22 ns after the step to code 43. The phase of
+* code 0 still moves by about 1 degree after 28 ns, so this bench is for duty,
+* and held phases come from hold_1g2.
 .csparam per={per}
 .csparam hold={hold}
 .csparam settle={settle}
