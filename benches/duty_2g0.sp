@@ -5,19 +5,19 @@ DISTIP duty cycle at codes 0 and 43 held, 2.0 GHz, band 3
 .param freq=2.0e9 per={1/freq}
 .param bandbit0=1 bandbit1=1
 .param rampfrom=1
-.param hold=28n settle=22n
-* The holds are set by the duty at ss, which settles to within 0.05 % by 28 ns
-* from the operating point and 22 ns after the step to code 43. The phase of
-* code 0 still moves by about 1 degree after 28 ns, so this bench is for duty,
-* and held phases come from hold_1g2.
+.param hold=32n
+* Each code starts from its own operating point, because after a step from
+* code 0 to 43 a mismatch sample can lose its output pulses for several ns.
+* Two mismatch samples at ss settled to within 0.05 % of duty by 32 ns, where
+* the phase of each code was still 0.5 degree late, nearly the same for both.
+.param high43=0
 .csparam per={per}
 .csparam hold={hold}
-.csparam settle={settle}
 .csparam supply={vdd}
 .include benches/drive.spice
 
-* CODE 0, THEN 43
-vc cb 0 pulse({vdd} 0 {hold-lead} 40p 40p 1 2)
+* CODE 0 OR 43
+vc cb 0 {vdd*(1-high43)}
 xi0 code0 cb vdrv 0 sg13g2_inv_8
 xi1 code1 cb vdrv 0 sg13g2_inv_8
 xi2 code2 vdrv vdrv 0 sg13g2_inv_8
@@ -32,8 +32,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lo_ip) v(out)
-let stop = hold + settle + per/2
-tran 10p $&stop
+tran 10p $&hold
+wrdata waves.txt v(lo_ip) v(out)
+
+* The second hold is written after the first on one time axis, a tenth of a
+* picosecond later, so that the measurement reads one record.
+alterparam high43=1
+reset
+save v(lo_ip) v(out)
+tran 10p $&hold
+let later = time + hold + 0.1p
+setscale later
+set appendwrite
+unset wr_vecnames
 wrdata waves.txt v(lo_ip) v(out)
 
 * LAST CYCLE OF EACH HOLD
@@ -43,7 +54,7 @@ echo "threshold $&threshold" >> schedule.txt
 let start = hold - 2*per
 let finish = start + per
 echo "window 0 $&start $&finish" >> schedule.txt
-let start = hold + settle - per
+let start = 2*hold - 2*per
 let finish = start + per
 echo "window 43 $&start $&finish" >> schedule.txt
 .endc

@@ -4,7 +4,7 @@ The comparator (`distip_comparator`) turns the two summing-node waves sp and sn 
 
 ## Design
 
-The first stage is one inverter per summing node, as fixed by finding 3 of the Design review of the architecture. Each input is coupled through its own 50 fF MIM (top plate on sp or sn) to the NMOS gate and to the PMOS gate. The NMOS gate is biased from the diode on ibc through 40 kohm and mirrors eight times the 5 uA bias current in two fingers of 2 um, which keeps about 0.1 V of overdrive at ss, 1.08 V, −40 °C. The PMOS gate is biased through 100 kohm from the stage output, so the stage settles where the PMOS carries the mirrored current.
+The first stage is one inverter per summing node, as fixed by finding 3 of the Design review of the architecture. Each input is coupled through its own 50 fF MIM (top plate on sp or sn) to the NMOS gate and to the PMOS gate. The NMOS gate is biased from the diode on ibc through 40 kohm and mirrors sixteen times the 5 uA bias current in four fingers of 2 um (about 97 uA at ss, 1.08 V, −40 °C). The PMOS has four fingers of 1.5 um. The PMOS gate is biased through 100 kohm from the stage output, so the stage settles where the PMOS carries the mirrored current.
 
 The first stage first ran at four times ibc. Doubling it took the largest step of sweep_2g0 at tt from 2.33 to 2.19 degrees and of sweep_1g2 at ss from 1.98 to 1.78, but at ff from 1.86 to 1.93, for about 40 uA (single `signoff sim` runs of commit 1d60d3f with and without the change, DAC array extracted, before the junction areas of the new fingers were corrected). The CI run of commit 161dc7c, with the corrected areas, gave 2.29 degrees for sweep_2g0, 1.77, 1.81 and 1.93 for sweep_1g2 at tt, ss and ff, and 49.06 and 49.44 % for duty_2g0 at ss.
 
@@ -12,11 +12,13 @@ The bias resistors set a trade between two errors of the phase law. Smaller ones
 
 The first-stage outputs sit one PMOS gate-source voltage below vdd (0.37 V at ss, 0.57 V at tt, 0.77 V at ff), while an inverter trips at 0.54 to 0.68 V. Plain inverters behind the first stage would therefore sit 0.1 to 0.2 V away from their trip points and stop toggling at ss and ff. We compare out1_sp with out1_sn instead, in a PMOS pair biased at that same level, and fold the difference into an NMOS mirror. One such pair per side gives complementary nodes out2_sp and out2_sn.
 
-Two inverter stages follow, each with half-strength cross-coupled inverters between the two sides, which pull the two single-ended edges together and set the duty cycle at cmp. The sn side ends in a copy of the buffer input (0.4/0.8 um) and route, so both sides see the same load.
+Two inverter stages follow, each with half-strength cross-coupled inverters between the two sides, which pull the two single-ended edges together and set the duty cycle at cmp. The sn side ends in a copy of the buffer input (0.8/1.6 um) and route, so both sides see the same load.
 
 From sp to cmp there are four inversions (first stage, difference stage, two inverters) and the buffer adds four, so out rises when sp − sn rises through zero.
 
-The buffer is a taper of four inverters (0.4/0.8, 1/2, 2.5/5 and 6/12 um, the last with two fingers). The small input keeps the cmp edges fast, because cmp already carries 3 fF of route in the comparator and 5 fF at the top level. With the earlier 2/4 um input, cmp took 90 ps from 20 to 80 % at ss and 2.0 GHz and the output duty reached 55 %. The 40 fF route to the LO driver is an estimated wire load inside `distip_buffer`, so the level above must not add it again.
+The buffer is a taper of four inverters (0.8/1.6, 1.4/2.8, 3/6 and 6/12 um, the last with two fingers). The input is kept small because cmp already carries 3 fF of route in the comparator and 5 fF at the top level. With an earlier 2/4 um input, cmp took 90 ps from 20 to 80 % at ss and 2.0 GHz and the output duty reached 55 %. The 40 fF route to the LO driver is an estimated wire load inside `distip_buffer`, so the level above must not add it again.
+
+Device mismatch moves the duty cycle directly, because every offset after the input coupling shifts the two edges of its stage in opposite directions. The first cut (difference-stage mirrors of 0.4/0.13 um, first stage at eight times ibc, inverter stages and buffer input of 0.4/0.8 um) spread the duty at ss and 2.0 GHz by 5.7 % rms. The difference stage now runs at twice its current with mirrors of 0.8/0.39 um, the first stage at twice its current, and the inverter stages, the output stage and the buffer at twice their width, which leaves 2.1 % rms in the same replay (note on the duty cycle with mismatch).
 
 ## Ports
 

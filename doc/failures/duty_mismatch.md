@@ -1,0 +1,129 @@
+# Output duty cycle with mismatch
+
+Without mismatch, duty_2g0 reads 49.06 and 49.44 % at codes 0 and 43 (2.0
+GHz, band 3, ss, 1.08 V, −40 °C, DAC array extracted). A run of the same
+bench with four fixed-seed mismatch samples (`signoff sim` with `--samples
+4`, commit e5dcdb4) gave the figures below against 50 ± 3 %. Three samples
+of four missed, and code 43 was worse than code 0 in every sample that
+missed.
+
+| Sample | Code 0 (%) | Code 43 (%) |
+|---|---|---|
+| 1 | 53.37 | 54.45 |
+| 2 | 43.78 | 38.44 |
+| 3 | 52.54 | 52.79 |
+| 4 | 45.13 | 36.29 |
+
+## How the kit draws mismatch
+
+`signoff` runs a sample with the kit's `_mismatch` sections of the MOS,
+resistor and capacitor libraries and `.option seed=N`. Every sg13_lv device
+then draws its own threshold shift with a sigma of 3.9 mV·um (NMOS) or 2.2
+mV·um (PMOS) over the square root of its gate area, a mobility factor, and
+absolute width and length shifts of 4 nm and 2 nm sigma, which do not shrink
+with area. Every instance draws once, whatever its finger count. Setting
+`mm_ok=0` on an instance takes it out of the draw, and the later instances
+then take other numbers, so a run with mismatch in one block only is a new
+sample rather than a part of a full one.
+
+## Runs
+
+The comparator and buffer were run alone at ss and 2.0 GHz, driving the PA
+LO driver, with the summing nodes modelled as in the comparator block
+testbench (275 fF and 20 kohm each, fed by ideal current sources that give
+the wave of the code). This replay reproduces the whole core without
+mismatch (49.09 % at code 43 against 49.44 in duty_2g0). The duty of every
+stage was read over the last eight periods of a 20 ns run, from the zero
+crossings of the differential nodes and the vdd/2 crossings of the others.
+Each run takes about 10 CPU seconds. With mismatch in every device of the
+two blocks (seeds 1 to 8, code 43), out read 45.86, 40.73, 48.87, 41.93,
+41.50, 55.12, 56.26 and 44.15 %, an rms spread of 5.7 % about a mean of 46.8
+%, which is the spread of the whole-core samples. The error grows along the
+chain. In seed 2, for example, the duty moves by 0.6 % at out1, 3.5 % at
+out2, 2.1 % more at out3 and 3.7 % more in the buffer.
+
+Mismatch was then left in one group of devices at a time (seeds 1 to 6, code
+43), and the rms deviation of out from the nominal run is:
+
+| Devices with mismatch | rms (%) |
+|---|---|
+| Difference-stage mirrors (xmnd, xmnm, 0.4/0.13 um) | 3.11 |
+| First stage, all devices | 2.27 |
+| First-stage NMOS (xmn1, 4/0.13 um) | 1.59 |
+| Buffer | 1.45 |
+| Inverter stages and cross-coupling | 0.82 |
+| Difference-stage PMOS (xmpa, xmpb, 0.75/0.13 um) | 0.71 |
+| First-stage PMOS (xmp1, 3/0.13 um) | 0.39 |
+| Difference-stage mirrors, width and length shifts only | 0.25 |
+
+## Cause
+
+The duty is set by offsets met after the AC coupling, because every offset
+shifts the rising and the falling crossing of its stage in opposite
+directions. At 2.0 GHz one percent of duty is 5 ps of pulse width, so 2.5 ps
+at each edge. The differential slope of out1 at the crossing is about 4 V/ns
+at ss (from the out1 offsets and the out1 duty of the runs below), so 10 mV of
+offset there is about 1 % of duty, before the later stages add their own gain.
+
+- The difference stage compares out1_sp with out1_sn through a PMOS device
+  and an NMOS mirror on each side. Each mirror device of 0.4/0.13 um has a
+  threshold sigma of 17 mV, and at 9 uA with gm/I of 10.3 two of them give a
+  current error of 25 % sigma, which is 25 mV at the PMOS gates (gm/I of 10).
+  The run with mismatch in the mirrors alone gave 3.1 % rms, the largest
+  share, and their width and length shifts alone gave 0.25 %, so area is the
+  cure.
+- out1 sits one PMOS gate-source voltage below vdd at the current of xmn1,
+  so a mismatch of xmn1 or xmp1 between the two sides is a DC offset at the
+  difference stage, which the input coupling does not remove. The eight
+  seeds of the first cut gave an out1 offset of 9.1 mV rms.
+- The stages after out1 have slow edges at ss and 2.0 GHz (out2 is a
+  current-mode node of about 10 uA), so their delay depends on the overdrive,
+  and a duty error at out1 grows about three times by out.
+
+Delay mismatch between the two halves of an LO path enters in a different
+way. For a single triangle (code 0) the zero crossings lie at the middle of
+each ramp once the coupling has removed the mean, so a duty error of the pair
+drive changes the ramp lengths but not the output duty. At code 43 two
+triangles add, and the crossing then moves with the duty of each drive, but
+only by a fraction of the drive's error. Mismatch in the integrators alone
+was run once on the whole core (Integrators, below).
+
+## Attempts
+
+Each attempt was run in the replay at ss, 2.0 GHz, code 43, seeds 1 to 8. The
+delay is from the centre of the input's positive half-wave to the centre of
+the out pulse, modulo the period, and its change from code 0 to code 43 is
+the comparator's share of the phase law at 2.0 GHz.
+
+| Attempt | Change | Nominal (%) | Mean, rms of 8 seeds (%) | Delay change, code 0 to 43, ss / tt / ff (ps) |
+|---|---|---|---|---|
+| 0 | First cut (commit 3b075b9) | 49.09 | 46.80, 5.70 | 15.4 / 17.0 / 15.6 |
+| 1 | Difference PMOS 1.5/0.13, mirrors 0.8/0.39 um, inverter stages, cross-coupling, output stage and buffer input doubled, buffer taper 0.8, 1.4, 3 and 6 um | 49.31 | 48.13, 2.34 | 18.2 / 18.9 / 18.2 |
+| 2 | Attempt 1 with xmn1 8/0.26 um (xmbias 1/0.26) and mirrors 1.2/0.6 um | 49.30 | 47.60, 3.65 | 23.3 / – / – |
+| 3 | Attempt 1 with the first stage at twice the current (xmn1 8 um and xmp1 6 um in four fingers) | 49.31 | 48.40, 2.13 | 16.2 / 17.3 / 16.8 |
+| 4 | Attempt 1 with mirrors 0.8/0.26 um | 49.23 | 48.02, 2.50 | 18.6 / – / – |
+| 5 | Attempt 1 with difference PMOS 2/0.18 um | 49.31 | 48.01, 2.89 | 20.4 / – / – |
+
+Attempt 1 took the spread from 5.7 to 2.3 %. In its runs with mismatch in one
+group at a time, the first stage then led (2.34 % rms), ahead of the
+difference stage (1.25), the buffer (0.72) and the inverter stages (0.39).
+Longer devices (attempts 2, 4 and 5) slowed out2 and the mirror node, and the
+later stages then turned the same offsets into more duty error, so speed
+counts as much as area here. Attempt 3 lowered the out1 offset from 9.4 to
+6.8 mV rms (same seeds), kept the comparator's delay change with code within 1.2 ps of the
+first cut, and is the design now in `circuits/distip_comparator.spice` and
+`circuits/distip_buffer.spice`.
+
+## Whole core
+
+<!-- filled from the runs of the sized design -->
+
+## What is left
+
+Sizing has roughly halved the spread for twice the first-stage current. Each
+further halving of an offset needs four times the area, and on the nodes
+that set the duty the area slows the edges that convert offset into duty, so
+the 2.1 % rms left by attempt 3 cannot be brought to the 1 % that a ±3 %
+limit needs at three sigma by sizes alone. A structure that measures the
+output duty and cancels the offset is needed, which is a change of the
+architecture and is not built here.
