@@ -8,8 +8,9 @@ DISTIP duty cycle at codes 0 and 43 held, 2.0 GHz, band 3
 .param hold=32n
 * Each code starts from its own operating point, because after a step from
 * code 0 to 43 a mismatch sample can lose its output pulses for several ns.
-* Two mismatch samples at ss settled to within 0.05 % of duty by 32 ns, where
-* the phase of each code was still 0.5 degree late, nearly the same for both.
+* Seeds 1 and 2 at ss, held 60 ns (schematic blocks of commit 6f60e31, array
+* extracted), were within 0.07 % of their settled duty after 31 ns, when the
+* phase of each code was still 0.25 to 0.5 degree late, alike for both codes.
 .param high43=0
 .csparam per={per}
 .csparam hold={hold}
