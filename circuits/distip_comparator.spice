@@ -45,9 +45,9 @@ xmp3_sp out3_sp out2_sp vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p 
 xmn3_sn out3_sn out2_sn vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmp3_sn out3_sn out2_sn vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmn4_sp cmp out3_sp vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; drives the buffer input
-xmp4_sp cmp out3_sp vdd vdd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; ratio puts the duty at 50.2 to 50.3 % at 2 GHz, every corner
+xmp4_sp cmp out3_sp vdd vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; ratio for about 49.5 % at 2 GHz; 3.2u centred it but raised the 1.2 GHz step
 xmn4_sn out4_sn out3_sn vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xmp4_sn out4_sn out3_sn vdd vdd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xmp4_sn out4_sn out3_sn vdd vdd sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 
 * CROSS-COUPLING
 xmnx3_sp out3_sn out3_sp vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; half strength, pulls the two sides together

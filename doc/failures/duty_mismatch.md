@@ -104,19 +104,61 @@ the comparator's share of the phase law at 2.0 GHz.
 | 4 | Attempt 1 with mirrors 0.8/0.26 um | 49.23 | 48.02, 2.50 | 18.6 / – / – |
 | 5 | Attempt 1 with difference PMOS 2/0.18 um | 49.31 | 48.01, 2.89 | 20.4 / – / – |
 
+| 6 | Attempt 3 with the output-stage PMOS (xmp4) at 3.2 um, both sides | 50.32 | 49.42, 2.14 | 16.2 / 17.4 / 16.9 |
+
 Attempt 1 took the spread from 5.7 to 2.3 %. In its runs with mismatch in one
 group at a time, the first stage then led (2.34 % rms), ahead of the
 difference stage (1.25), the buffer (0.72) and the inverter stages (0.39).
 Longer devices (attempts 2, 4 and 5) slowed out2 and the mirror node, and the
 later stages then turned the same offsets into more duty error, so speed
 counts as much as area here. Attempt 3 lowered the out1 offset from 9.4 to
-6.8 mV rms (same seeds), kept the comparator's delay change with code within 1.2 ps of the
-first cut, and is the design now in `circuits/distip_comparator.spice` and
-`circuits/distip_buffer.spice`.
+6.8 mV rms (same seeds) and kept the comparator's delay change with code
+within 1.2 ps of the first cut. The samples of every attempt sat about 1 %
+below their nominal on average, because a short pulse loses more of its
+swing in the slow stages than a long one gains, so attempt 6 moves the
+nominal from 49.3 to 50.3 % with the ratio of the output stage. In the replay
+its nominal duty is 50.33, 50.32 and 50.26 % at ss, tt and ff at code 0 (50.32,
+50.26 and 50.17 % at code 43). Attempt 6 is the design now in
+`circuits/distip_comparator.spice` and `circuits/distip_buffer.spice`.
 
 ## Whole core
 
-<!-- filled from the runs of the sized design -->
+duty_2g0 was run at ss with six fixed-seed samples (`signoff sim` with
+`--samples 6`, commit b962e53, schematic blocks, array extracted). The phase
+columns are the pulse centres of codes 0 and 43 against the lo_ip edge, and
+their difference would be 60.5 degrees on the ideal law.
+
+| Run | Code 0 (%) | Code 43 (%) | Phase, code 0 (deg) | Phase, code 43 (deg) | Difference (deg) |
+|---|---|---|---|---|---|
+| Nominal | 50.40 | 50.38 | 1.65 | 74.82 | 73.17 |
+| Sample 1 | 52.53 | 53.13 | 344.65 | 55.33 | 70.68 |
+| Sample 2 | 49.02 | 47.48 | 6.89 | 81.23 | 74.34 |
+| Sample 3 | 51.26 | 50.83 | 355.41 | 66.33 | 70.92 |
+| Sample 4 | 49.39 | 46.61 | 4.23 | 80.09 | 75.87 |
+| Sample 5 | 49.83 | 51.11 | 346.03 | 55.84 | 69.81 |
+| Sample 6 | 49.39 | 49.07 | 1.59 | 72.20 | 70.61 |
+
+Two samples of six miss, both at code 43 (53.13 and 46.61 %), and the twelve
+figures spread by 1.91 % (sigma as printed by `signoff`), against six of the
+first cut's eight figures outside the limit and the worst at 36.29 %. Each run
+took 270 to 345 CPU seconds.
+
+The whole core adds an error that depends on the code, and it sits on the
+rising edge of out. Taken against the nominal run, the rising edge moves
+between code 0 and code 43 by −5.7 to +7.7 degrees in the six samples and the
+falling edge by −3.1 to −1.0 (sample 4: rising edge 4.4 degrees late at code
+0 and 12.1 at code 43, falling edge 0.8 late and 1.5 early), so the duty at
+code 43 and the phase difference between the codes move together. The phase difference of the six
+samples spreads from 69.8 to 75.9 degrees, so mismatch bends the law at 2.0
+GHz by several degrees between codes 0 and 43 rather than shifting it.
+
+Before attempt 6 a sample was run twice with the earlier bench, which stepped
+from code 0 to 43 after 28 ns. After the step, sample 1 lost its output pulses
+from 29.5 to 35.9 ns and was still moving by 0.16 % a ns when its window
+closed. duty_2g0 now holds each code from its own operating point for 32 ns.
+Seeds 1 and 2 held for 60 ns each (commit 6f60e31) settled at 51.40 and 51.70
+% and at 47.89 and 46.39 %, and were within 0.07 % of those figures after 31
+ns.
 
 ## What is left
 
