@@ -31,16 +31,16 @@ sample rather than a part of a full one.
 The comparator and buffer were run alone at ss and 2.0 GHz, driving the PA
 LO driver, with the summing nodes modelled as in the comparator block
 testbench (275 fF and 20 kohm each, fed by ideal current sources that give
-the wave of the code). This replay reproduces the whole core without
-mismatch (49.09 % at code 43 against 49.44 in duty_2g0). The duty of every
+the wave of the code). Without mismatch this replay comes within 0.4 %
+of the whole core (49.09 % at code 43 against 49.44 in duty_2g0). The duty of every
 stage was read over the last eight periods of a 20 ns run, from the zero
 crossings of the differential nodes and the vdd/2 crossings of the others.
 Each run takes about 10 CPU seconds. With mismatch in every device of the
 two blocks (seeds 1 to 8, code 43), out read 45.86, 40.73, 48.87, 41.93,
 41.50, 55.12, 56.26 and 44.15 %, an rms spread of 5.7 % about a mean of 46.8
 %, which is the spread of the whole-core samples. The error grows along the
-chain. In seed 2, for example, the duty moves by 0.6 % at out1, 3.5 % at
-out2, 2.1 % more at out3 and 3.7 % more in the buffer.
+chain. In seed 2, for example, the duty falls by 0.6 % at out1, by 3.5 %
+more at out2, 2.1 % more at out3 and 3.7 % more in the buffer.
 
 Mismatch was then left in one group of devices at a time (seeds 1 to 6, code
 43), and the rms deviation of out from the nominal run is:
@@ -115,50 +115,72 @@ counts as much as area here. Attempt 3 lowered the out1 offset from 9.4 to
 6.8 mV rms (same seeds) and kept the comparator's delay change with code
 within 1.2 ps of the first cut. The samples of every attempt sat about 1 %
 below their nominal on average, because a short pulse loses more of its
-swing in the slow stages than a long one gains, so attempt 6 moves the
+swing in the slow stages than a long one gains, so attempt 6 moved the
 nominal from 49.3 to 50.3 % with the ratio of the output stage. In the replay
-its nominal duty is 50.33, 50.32 and 50.26 % at ss, tt and ff at code 0 (50.32,
-50.26 and 50.17 % at code 43). Attempt 6 is the design now in
-`circuits/distip_comparator.spice` and `circuits/distip_buffer.spice`.
+its nominal duty was 50.33, 50.32 and 50.26 % at ss, tt and ff at code 0
+(50.32, 50.26 and 50.17 % at code 43). It raised the largest step of
+sweep_1g2 at tt from 1.77 degrees (code 36) to 1.83 (code 3), in `signoff sim`
+runs of commits 6f60e31 and b962e53, and was undone. Attempt 3 is the design
+now in `circuits/distip_comparator.spice` and `circuits/distip_buffer.spice`.
 
 ## Whole core
 
-duty_2g0 was run at ss with six fixed-seed samples (`signoff sim` with
-`--samples 6`, commit b962e53, schematic blocks, array extracted). The phase
-columns are the pulse centres of codes 0 and 43 against the lo_ip edge, and
-their difference would be 60.5 degrees on the ideal law.
+duty_2g0 was run at ss with six fixed-seed samples on attempt 3 (`signoff
+sim` with `--samples 6`, commit d1dd300, schematic blocks, array extracted).
+The phase columns are the pulse centres of codes 0 and 43 against the lo_ip
+edge, and their difference would be 60.5 degrees on the ideal law.
 
 | Run | Code 0 (%) | Code 43 (%) | Phase, code 0 (deg) | Phase, code 43 (deg) | Difference (deg) |
 |---|---|---|---|---|---|
-| Nominal | 50.40 | 50.38 | 1.65 | 74.82 | 73.17 |
-| Sample 1 | 52.53 | 53.13 | 344.65 | 55.33 | 70.68 |
-| Sample 2 | 49.02 | 47.48 | 6.89 | 81.23 | 74.34 |
-| Sample 3 | 51.26 | 50.83 | 355.41 | 66.33 | 70.92 |
-| Sample 4 | 49.39 | 46.61 | 4.23 | 80.09 | 75.87 |
-| Sample 5 | 49.83 | 51.11 | 346.03 | 55.84 | 69.81 |
-| Sample 6 | 49.39 | 49.07 | 1.59 | 72.20 | 70.61 |
+| Nominal | 49.25 | 49.32 | 1.72 | 74.85 | 73.13 |
+| Sample 1 | 51.45 | 51.78 | 344.73 | 55.41 | 70.68 |
+| Sample 2 | 47.92 | 46.45 | 6.84 | 81.18 | 74.34 |
+| Sample 3 | 50.10 | 49.67 | 355.44 | 66.28 | 70.84 |
+| Sample 4 | 48.28 | 45.61 | 4.14 | 79.94 | 75.80 |
+| Sample 5 | 48.81 | 49.86 | 346.02 | 55.86 | 69.84 |
+| Sample 6 | 48.25 | 48.06 | 1.64 | 72.13 | 70.48 |
 
-Two samples of six miss, both at code 43 (53.13 and 46.61 %), and the twelve
-figures spread by 1.91 % (sigma as printed by `signoff`), against six of the
+Two samples of six miss, both at code 43 (46.45 and 45.61 %), and the twelve
+figures spread by 1.83 % (sigma as printed by `signoff`), against six of the
 first cut's eight figures outside the limit and the worst at 36.29 %. Each run
-took 270 to 345 CPU seconds.
+took 270 to 345 CPU seconds. Attempt 6 (commit b962e53) gave the same phase
+differences within 0.2 degree and moved every duty figure up by about 1 %,
+and again two samples missed at code 43 (53.13 % in sample 1, 46.61 % in
+sample 4).
 
 The whole core adds an error that depends on the code, and it sits on the
 rising edge of out. Taken against the nominal run, the rising edge moves
-between code 0 and code 43 by −5.7 to +7.7 degrees in the six samples and the
-falling edge by −3.1 to −1.0 (sample 4: rising edge 4.4 degrees late at code
-0 and 12.1 at code 43, falling edge 0.8 late and 1.5 early), so the duty at
-code 43 and the phase difference between the codes move together. The phase difference of the six
-samples spreads from 69.8 to 75.9 degrees, so mismatch bends the law at 2.0
-GHz by several degrees between codes 0 and 43 rather than shifting it.
+between code 0 and code 43 by −5.1 to +7.6 degrees in the six samples and the
+falling edge by −3.2 to −1.5 (sample 4: the rising edge moves 7.6 degrees
+later than in the nominal run and the falling edge 2.3 earlier), so the duty
+at code 43 and the phase difference between the codes move together. The
+phase difference of the six samples spreads from 69.8 to 75.8 degrees, so
+mismatch bends the law at 2.0 GHz by several degrees between codes 0 and 43
+rather than shifting it.
+
+Three runs of the whole core kept mismatch in one part only, with the other
+devices at their nominal values (`mm_ok=0`), which makes each a new sample:
+
+| Mismatch in | Design | Seed | Code 0 (%) | Code 43 (%) | Difference against its nominal (deg) |
+|---|---|---|---|---|---|
+| Integrators (LO selectors, restoring inverters, pairs) | d1dd300 | 1 | 49.94 | 49.67 | +0.44 |
+| Integrators | d1dd300 | 2 | 48.74 | 48.57 | +0.99 |
+| Comparator and buffer | b962e53 | 1 | 48.15 | 46.69 | −0.28 |
+
+The integrators alone moved the duty by 0.75 % at most and the phase
+difference by up to 1 degree. The comparator and buffer alone gave the larger
+duty error and most of its change with code, because the summing wave is
+smaller at code 43 (note on the duty at the slow corner). Neither alone
+explains the spread of the phase difference, and mismatch in the DAC, the
+summer and the bias was not run on its own.
 
 Before attempt 6 a sample was run twice with the earlier bench, which stepped
 from code 0 to 43 after 28 ns. After the step, sample 1 lost its output pulses
 from 29.5 to 35.9 ns and was still moving by 0.16 % a ns when its window
 closed. duty_2g0 now holds each code from its own operating point for 32 ns.
-Seeds 1 and 2 held for 60 ns each (commit 6f60e31) settled at 51.40 and 51.70
-% and at 47.89 and 46.39 %, and were within 0.07 % of those figures after 31
-ns.
+Seeds 1 and 2 held for 60 ns each (commit 6f60e31, the same circuits as
+d1dd300) settled at 51.40 and 51.70 % and at 47.89 and 46.39 %, and were
+within 0.07 % of those figures after 31 ns.
 
 ## What is left
 
