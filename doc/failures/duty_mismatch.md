@@ -70,8 +70,8 @@ offset there is about 1 % of duty, before the later stages add their own gain.
   threshold sigma of 17 mV, and at 9 uA with gm/I of 10.3 two of them give a
   current error of 25 % sigma, which is 25 mV at the PMOS gates (gm/I of 10).
   The run with mismatch in the mirrors alone gave 3.1 % rms, the largest
-  share, and their width and length shifts alone gave 0.25 %, so area is the
-  cure.
+  share, and their width and length shifts alone gave 0.25 %, so the mirror
+  needs area rather than length.
 - out1 sits one PMOS gate-source voltage below vdd at the current of xmn1,
   so a mismatch of xmn1 or xmp1 between the two sides is a DC offset at the
   difference stage, which the input coupling does not remove. The eight
@@ -86,7 +86,7 @@ each ramp once the coupling has removed the mean, so a duty error of the pair
 drive changes the ramp lengths but not the output duty. At code 43 two
 triangles add, and the crossing then moves with the duty of each drive, but
 only by a fraction of the drive's error. Mismatch in the integrators alone
-was run once on the whole core (Integrators, below).
+was run on the whole core with two seeds (Whole core, below).
 
 ## Attempts
 
@@ -174,8 +174,8 @@ smaller at code 43 (note on the duty at the slow corner). Neither alone
 explains the spread of the phase difference, and mismatch in the DAC, the
 summer and the bias was not run on its own.
 
-Before attempt 6 a sample was run twice with the earlier bench, which stepped
-from code 0 to 43 after 28 ns. After the step, sample 1 lost its output pulses
+Sample 1 of attempt 3 was first run on the earlier bench, which stepped from
+code 0 to 43 after 28 ns (commit 6f60e31). After the step it lost its output pulses
 from 29.5 to 35.9 ns and was still moving by 0.16 % a ns when its window
 closed. duty_2g0 now holds each code from its own operating point for 32 ns.
 Seeds 1 and 2 held for 60 ns each (commit 6f60e31, the same circuits as
