@@ -86,7 +86,18 @@ Notes on the results:
 
 ### Whole core
 
-These figures are from `signoff sim` of the whole interpolator with the DAC array extracted and the comparator and buffer as described above (commit 593d9a7).
+These figures are from `signoff sim` of the whole interpolator with the DAC array extracted and the comparator and buffer as described above (commits 6f60e31 to 2f3fb7e, which hold the same circuits).
+
+| Bench, corner | Figure |
+|---|---|
+| duty_2g0, codes 0 / 43, ss / tt / ff | 49.25 / 49.32, 49.50 / 49.54, 49.85 / 49.61 % |
+| duty_2g0 with six mismatch samples, ss | 45.61 to 51.78 %, two samples of six outside 47 to 53 % |
+| sweep_1g2, tt, largest step | 1.77 degrees (code 36) |
+| rotate, tt | 3.32 degrees |
+| supply, tt | 1.357 mA |
+| startup, tt | 56.3 ns |
+
+The design before the sizes for matching (commit 593d9a7) gave:
 
 | Bench, corner | Figure |
 |---|---|
