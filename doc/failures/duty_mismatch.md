@@ -103,7 +103,6 @@ the comparator's share of the phase law at 2.0 GHz.
 | 3 | Attempt 1 with the first stage at twice the current (xmn1 8 um and xmp1 6 um in four fingers) | 49.31 | 48.40, 2.13 | 16.2 / 17.3 / 16.8 |
 | 4 | Attempt 1 with mirrors 0.8/0.26 um | 49.23 | 48.02, 2.50 | 18.6 / – / – |
 | 5 | Attempt 1 with difference PMOS 2/0.18 um | 49.31 | 48.01, 2.89 | 20.4 / – / – |
-
 | 6 | Attempt 3 with the output-stage PMOS (xmp4) at 3.2 um, both sides | 50.32 | 49.42, 2.14 | 16.2 / 17.4 / 16.9 |
 
 Attempt 1 took the spread from 5.7 to 2.3 %. In its runs with mismatch in one
@@ -143,7 +142,7 @@ edge, and their difference would be 60.5 degrees on the ideal law.
 Two samples of six miss, both at code 43 (46.45 and 45.61 %), and the twelve
 figures spread by 1.83 % (sigma as printed by `signoff`), against six of the
 first cut's eight figures outside the limit and the worst at 36.29 %. Each run
-took 270 to 345 CPU seconds. Attempt 6 (commit b962e53) gave the same phase
+took 311 to 350 CPU seconds, three at a time. Attempt 6 (commit b962e53) gave the same phase
 differences within 0.2 degree and moved every duty figure up by about 1 %,
 and again two samples missed at code 43 (53.13 % in sample 1, 46.61 % in
 sample 4).
@@ -184,10 +183,13 @@ within 0.07 % of those figures after 31 ns.
 
 ## What is left
 
-Sizing has roughly halved the spread for twice the first-stage current. Each
+Sizing has cut the spread of the comparator and buffer from 5.7 to 2.1 % rms,
+for about 0.24 mA more at tt (supply 1.357 mA in `signoff sim` of commit
+6f60e31, against 1.12 in the CI run of commit f216d24). Each
 further halving of an offset needs four times the area, and on the nodes
 that set the duty the area slows the edges that convert offset into duty, so
 the 2.1 % rms left by attempt 3 cannot be brought to the 1 % that a ±3 %
-limit needs at three sigma by sizes alone. A structure that measures the
+limit needs at three sigma by sizes alone. A code-dependent part also comes
+from the core, which a fix inside the comparator cannot see. A structure that measures the
 output duty and cancels the offset is needed, which is a change of the
 architecture and is not built here.
