@@ -189,7 +189,7 @@ for about 0.24 mA more at tt (supply 1.357 mA in `signoff sim` of commit
 further halving of an offset needs four times the area, and on the nodes
 that set the duty the area slows the edges that convert offset into duty, so
 the 2.1 % rms left by attempt 3 cannot be brought to the 1 % that a ±3 %
-limit needs at three sigma by sizes alone. A code-dependent part also comes
-from the core, which a fix inside the comparator cannot see. A structure that measures the
+limit needs at three sigma by sizes alone. A structure that measures the
 output duty and cancels the offset is needed, which is a change of the
-architecture and is not built here.
+architecture and is not built here. Because the code is static, such a loop
+would also remove the part of the error that changes with code.
