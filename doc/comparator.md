@@ -1,6 +1,6 @@
 # Comparator and output buffer
 
-The comparator (`distip_comparator`) turns the two summing-node waves sp and sn into one CMOS edge at cmp, which rises when sp − sn rises through zero. The buffer (`distip_buffer`) is two inverters, so out rises with cmp and drives the PA LO driver.
+The comparator (`distip_comparator`) turns the two summing-node waves sp and sn into one CMOS edge at cmp, which rises when sp − sn rises through zero. The buffer (`distip_buffer`) is a taper of four inverters, so out rises with cmp and drives the PA LO driver.
 
 ## Design
 
@@ -18,7 +18,7 @@ From sp to cmp there are four inversions (first stage, difference stage, two inv
 
 The buffer is a taper of four inverters (0.8/1.6, 1.4/2.8, 3/6 and 6/12 um, the last with two fingers). The input is kept small because cmp already carries 3 fF of route in the comparator and 5 fF at the top level. With an earlier 2/4 um input, cmp took 90 ps from 20 to 80 % at ss and 2.0 GHz and the output duty reached 55 %. The 40 fF route to the LO driver is an estimated wire load inside `distip_buffer`, so the level above must not add it again.
 
-Device mismatch moves the duty cycle directly, because every offset after the input coupling shifts the two edges of its stage in opposite directions. The first cut (difference-stage mirrors of 0.4/0.13 um, first stage at eight times ibc, inverter stages and buffer input of 0.4/0.8 um) spread the duty at ss and 2.0 GHz by 5.7 % rms. The difference stage now runs at twice its current with mirrors of 0.8/0.39 um, the first stage at twice its current, and the inverter stages, the output stage and the buffer at twice their width, which leaves 2.1 % rms in the same replay (note on the duty cycle with mismatch).
+Device mismatch moves the duty cycle directly, because every offset after the input coupling shifts the two edges of its stage in opposite directions. The first cut (difference-stage mirrors of 0.4/0.13 um, first stage at eight times ibc, inverter stages and buffer input of 0.4/0.8 um) spread the duty at ss and 2.0 GHz by 5.7 % rms. The difference stage now runs at twice its current with mirrors of 0.8/0.39 um, the first stage at twice its current, and the inverter stages, the output stage and the buffer input at twice their width, which leaves 2.1 % rms in the same replay (note on the duty cycle with mismatch).
 
 ## Ports
 
