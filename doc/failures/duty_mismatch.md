@@ -121,6 +121,9 @@ its nominal duty was 50.33, 50.32 and 50.26 % at ss, tt and ff at code 0
 sweep_1g2 at tt from 1.77 degrees (code 36) to 1.83 (code 3), in `signoff sim`
 runs of commits 6f60e31 and b962e53, and was undone. Attempt 3 is the design
 now in `circuits/distip_comparator.spice` and `circuits/distip_buffer.spice`.
+With it, sweep_1g2 gave largest steps of 1.77, 1.84 and 1.83 degrees at tt,
+ss and ff (`signoff sim` of the same circuits, commits 6f60e31 and 44e9f63),
+against 1.77, 1.82 and 1.93 in the CI run of commit f216d24.
 
 ## Whole core
 
