@@ -86,13 +86,14 @@ Notes on the results:
 
 ### Whole core
 
-These figures are from `signoff sim` of the whole interpolator with the DAC array extracted and the comparator and buffer as described above (commits 6f60e31 to 44e9f63, which hold the same circuits).
+These figures are from `signoff sim` of the whole interpolator with the DAC array extracted and the comparator and buffer as described above (commits 6f60e31 to aea24e8, which hold the same circuits).
 
 | Bench, corner | Figure |
 |---|---|
 | duty_2g0, codes 0 / 43, ss / tt / ff | 49.25 / 49.32, 49.50 / 49.54, 49.85 / 49.61 % |
 | duty_2g0 with six mismatch samples, ss | 45.61 to 51.78 %, two samples of six outside 47 to 53 % |
 | sweep_1g2, largest step, tt / ss / ff | 1.77 (code 36) / 1.84 (code 3) / 1.83 (code 7) degrees |
+| sweep_2g0, largest step, tt | 2.06 degrees (code 20) |
 | rotate, tt / ss / ff | 3.32 / 4.43 / 4.03 degrees |
 | supply, tt | 1.357 mA |
 | startup, tt | 56.3 ns |

@@ -123,7 +123,8 @@ runs of commits 6f60e31 and b962e53, and was undone. Attempt 3 is the design
 now in `circuits/distip_comparator.spice` and `circuits/distip_buffer.spice`.
 With it, sweep_1g2 gave largest steps of 1.77, 1.84 and 1.83 degrees at tt,
 ss and ff (`signoff sim` of the same circuits, commits 6f60e31 and 44e9f63),
-against 1.77, 1.82 and 1.93 in the CI run of commit f216d24.
+against 1.77, 1.82 and 1.93 in the CI run of commit f216d24, and sweep_2g0
+gave 2.06 degrees at tt (code 20, commit aea24e8) against 2.29.
 
 ## Whole core
 
