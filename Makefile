@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: sweep
 
 # GENERATED NETLISTS
-netlists: circuits/distip_dac.spice circuits/distip_decoder.spice benches/dac_steering.spice
+netlists: circuits/distip_dac.spice circuits/distip_decoder.spice benches/dac_steering.spice benches/static_steering.spice
 
 circuits/distip_dac.spice: circuits/gen_dac.tcl
 	tclsh $<
@@ -14,7 +14,7 @@ circuits/distip_dac.spice: circuits/gen_dac.tcl
 circuits/distip_decoder.spice: circuits/gen_decoder.tcl
 	tclsh $<
 
-benches/dac_steering.spice: benches/gen_steering.tcl
+benches/dac_steering.spice benches/static_steering.spice: benches/gen_steering.tcl
 	tclsh $<
 
 # MAIN JOB
