@@ -197,3 +197,16 @@ limit needs at three sigma by sizes alone. A structure that measures the
 output duty and cancels the offset is needed, which is a change of the
 architecture and is not built here. Because the code is static, such a loop
 would also remove the part of the error that changes with code.
+
+## Bench of the own row
+
+Six samples of duty_2g0 cost 36 to 39 CPU minutes, a quarter of the whole CI
+budget. The own row therefore runs on duty_core_2g0, the same holds and
+windows on the core without the decoder, whose outputs sit at the rails at a
+static code. Its first two samples at ss (`signoff sim` with `--samples 2`,
+DAC array extracted, after the merge of the sized comparator) took about 146
+CPU seconds each and read 49.21 and 46.21 % and 50.64 and 50.36 % at codes 0
+and 43. Leaving out the decoder changes the order of the mismatch draws, so
+these are other samples than those of duty_2g0 above, not the same ones
+without the decoder. The specification's row stays on duty_2g0, with the
+decoder.
