@@ -266,6 +266,19 @@ did about them:
      - Severity
      - Fix
      - Covered by
+   * - M1. duty_2g0 at ss with four mismatch samples gave 36.3 to 54.5 %,
+       three samples of four outside 50 +- 3 %, code 43 worse than code 0.
+     - serious
+     - The offsets after the input coupling set the duty, led by the
+       difference-stage mirrors and the first stage, and the slow stages
+       after them triple it. The comparator and buffer were resized (first
+       stage at twice the current, wider difference stage and inverter
+       stages, new buffer taper), which took the spread of the block from
+       5.7 to 2.1 % rms. Two samples of six still miss at code 43. The rest
+       needs a loop that measures the output duty, a change of the
+       architecture that is not built (note on the duty cycle with
+       mismatch).
+     - duty_2g0_mismatch (pending), duty_2g0
    * - M2. In the bias block at ss the copy cascode xmnc1 has 13 mV across
        it and sits in triode. The rhigh drops meant as 0.2 V are 0.16 to
        0.32 V over the corners, so every bias current is about 7 % low at
