@@ -61,9 +61,7 @@ module distip_model;
 
     // parameters from the block runs
     real unit_current [UNITS];      // DC run of the sample
-    real nominal_current [UNITS];   // DC run, nominal devices, as in the transient
     bit  unit_seen [UNITS];
-    bit  nominal_seen [UNITS];
     bit  measured [UNITS];
     real measured_phase [UNITS];
     real measured_duty [UNITS];
@@ -71,7 +69,6 @@ module distip_model;
 
     // law
     real weight [UNITS + 1];        // W(k), sample
-    real nominal_weight [UNITS + 1];
     real residual [UNITS];          // s(k)
     real phase [UNITS];
     real duty [UNITS];
@@ -105,18 +102,12 @@ module distip_model;
             count = $sscanf(line, "%s %d %f %f %s", key, code, first, second, extra);
             if (count < 2) $fatal(1, "%s line %0d: no code in '%s'", path, line_number, line);
             if (code < 0 || code >= UNITS) $fatal(1, "%s line %0d: unknown code %0d", path, line_number, code);
-            if (key == "unit" || key == "nominal") begin
+            if (key == "unit") begin
                 if (count != 3) $fatal(1, "%s line %0d: '%s' takes a code and a current", path, line_number, key);
                 if (!(first > 0.0 && first < 1.0)) $fatal(1, "%s line %0d: current %g is not a unit current", path, line_number, first);
-                if (key == "unit") begin
-                    if (unit_seen[code]) $fatal(1, "%s line %0d: unit %0d given twice", path, line_number, code);
-                    unit_seen[code] = 1;
-                    unit_current[code] = first;
-                end else begin
-                    if (nominal_seen[code]) $fatal(1, "%s line %0d: nominal unit %0d given twice", path, line_number, code);
-                    nominal_seen[code] = 1;
-                    nominal_current[code] = first;
-                end
+                if (unit_seen[code]) $fatal(1, "%s line %0d: unit %0d given twice", path, line_number, code);
+                unit_seen[code] = 1;
+                unit_current[code] = first;
             end else if (key == "measured") begin
                 if (count != 4) $fatal(1, "%s line %0d: 'measured' takes a code, a phase and a duty", path, line_number);
                 if (measured[code]) $fatal(1, "%s line %0d: code %0d measured twice", path, line_number, code);
@@ -132,31 +123,26 @@ module distip_model;
         $fclose(file);
 
         if (line_number == 0) $fatal(1, "parameter file %s is empty", path);
-        for (int j = 0; j < UNITS; j++) begin
+        for (int j = 0; j < UNITS; j++)
             if (!unit_seen[j]) $fatal(1, "%s: no current for unit %0d", path, j);
-            if (!nominal_seen[j]) $fatal(1, "%s: no nominal current for unit %0d", path, j);
-        end
         if (!measured[0] || !measured[UNITS - 1]) $fatal(1, "%s: codes 0 and %0d must both be measured", path, UNITS - 1);
     endtask
 
     // LAW
-    // phase(k) = phi0 + 90 q + 90 W(k)/W(64) + s(k). The residuals of the
-    // measured codes are taken against the nominal DAC of the transient, so a
-    // sample's mismatch enters through W alone.
+    // phase(k) = phi0 + 90 q + 90 W(k)/W(64) + s(k). The transient runs with
+    // the same sample as the DC run, so its residuals are taken against the
+    // same W and carry the bend of the comparator, buffer and integrators.
     task automatic build_law();
         int below, above;
 
         weight[0] = 0.0;
-        nominal_weight[0] = 0.0;
-        for (int k = 1; k <= UNITS; k++) begin
+        for (int k = 1; k <= UNITS; k++)
             weight[k] = weight[k - 1] + unit_current[k - 1];
-            nominal_weight[k] = nominal_weight[k - 1] + nominal_current[k - 1];
-        end
 
         phi0 = measured_phase[0];
         for (int k = 0; k < UNITS; k++)
             if (measured[k])
-                residual[k] = measured_phase[k] - phi0 - 90.0 * nominal_weight[k] / nominal_weight[UNITS];
+                residual[k] = measured_phase[k] - phi0 - 90.0 * weight[k] / weight[UNITS];
 
         // residual and duty linear between measured codes
         below = 0;

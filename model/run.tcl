@@ -38,17 +38,6 @@ proc model::environment {name} {
     return $::env($name)
 }
 
-# The mismatch libraries of a sample header give way to the nominal ones, so
-# the transient and the nominal DC run see the corner without the sample.
-proc model::nominal_header {header} {
-    set text [phase::slurp $header header]
-    set nominal [regsub -all -line {^(\.lib\s+\S+\s+\S+?)_mismatch\s*$} $text {\1}]
-    if {[regexp -line {_mismatch} $nominal]} {
-        error "header $header: a mismatch library is left after the nominal ones were put in"
-    }
-    return $nominal
-}
-
 # SIMULATION
 
 # Runs one deck and fails on a non-zero exit or any error line in its log.
@@ -220,18 +209,12 @@ proc model::core_run {folder header netlist} {
 }
 
 # PARAMETER FILE
-proc model::parameters {path corner sample currents nominal measured} {
+proc model::parameters {path corner sample currents measured} {
     set text "# DISTIP model parameters at $corner, [expr {$sample eq "" ? "nominal" : "sample $sample"}]\n"
-    append text "# unit: DC run of this sample. nominal: DC run without mismatch.\n"
-    append text "# measured: code, phase and duty in the core run without mismatch.\n"
+    append text "# unit: DC run. measured: code, phase and duty in the core run. Both with the same devices.\n"
     set unit 0
     foreach current $currents {
         append text [format "unit %d %.6e\n" $unit $current]
-        incr unit
-    }
-    set unit 0
-    foreach current $nominal {
-        append text [format "nominal %d %.6e\n" $unit $current]
         incr unit
     }
     foreach {code phase duty} $measured {
@@ -392,20 +375,13 @@ proc model::main {argv} {
     set corner [environment SIGNOFF_CORNER]
     set sample [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
 
-    # nominal header for the transient and the nominal DC run
-    set nominal_header [file join $folder nominal_header.spice]
-    write_file $nominal_header [nominal_header $header]
-
-    set nominal [unit_currents [file join $folder units_nominal] $nominal_header $netlist]
-    if {$sample eq ""} {
-        set currents $nominal
-    } else {
-        set currents [unit_currents [file join $folder units_sample] $header $netlist]
-    }
-    set measured [core_run [file join $folder core] $nominal_header $netlist]
+    # Both runs take the bench header, so a sample's mismatch reaches the
+    # unit currents and the transient alike.
+    set currents [unit_currents [file join $folder units] $header $netlist]
+    set measured [core_run [file join $folder core] $header $netlist]
 
     set params [file join $folder distip_model.params]
-    parameters $params $corner $sample $currents $nominal $measured
+    parameters $params $corner $sample $currents $measured
     lassign [icarus $folder $params] phases figures
     set sweeping [dict exists $options --sweep]
     report $phases $figures $show_phases [expr {$sweeping ? "model_" : ""}]

@@ -11,8 +11,8 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-proc case_file {name currents nominal law} {
-    return [modelcases::write [file join $::scratch $name.params] $currents $nominal $law]
+proc case_file {name currents law} {
+    return [modelcases::write [file join $::scratch $name.params] $currents $law]
 }
 
 # Runs the model on a parameter file and returns the exit status with either
@@ -51,23 +51,23 @@ proc within {tolerance expected actual} {
 # Transmitters, Section 2.4, Eq. 2.18.
 
 test model-1.1 {second half at 60 degrees cancels HD3} -body {
-    set result [model [case_file at60 [modelcases::uniform] [modelcases::uniform] [modelcases::landing 60.0 2.092]]]
+    set result [model [case_file at60 [modelcases::uniform] [modelcases::landing 60.0 2.092]]]
     list [figure $result best_code] [expr {[figure $result hd3_reduction_db] >= 60.0}]
 } -result {43 1}
 
 test model-1.2 {second half at 59 degrees gives 30.44 dB} -body {
-    set result [model [case_file at59 [modelcases::uniform] [modelcases::uniform] [modelcases::landing 59.0 2.092]]]
+    set result [model [case_file at59 [modelcases::uniform] [modelcases::landing 59.0 2.092]]]
     list [figure $result best_code] [within 0.02 30.4356 [figure $result hd3_reduction_db]]
 } -result {43 1}
 
 test model-1.3 {second half at 61 degrees gives 30.35 dB} -body {
-    set result [model [case_file at61 [modelcases::uniform] [modelcases::uniform] [modelcases::landing 61.0 2.092]]]
+    set result [model [case_file at61 [modelcases::uniform] [modelcases::landing 61.0 2.092]]]
     list [figure $result best_code] [within 0.02 30.3480 [figure $result hd3_reduction_db]]
 } -result {43 1}
 
 # Table 2.1 of the same text: a step of 2.092 degrees guarantees 30 dB.
 test model-1.4 {step of 2.092 degrees, half a step from 60 degrees} -body {
-    set result [model [case_file table [modelcases::uniform] [modelcases::uniform] [modelcases::landing [expr {60.0 - 2.092 / 2}] 2.092]]]
+    set result [model [case_file table [modelcases::uniform] [modelcases::landing [expr {60.0 - 2.092 / 2}] 2.092]]]
     list [figure $result best_code] [within 0.05 30.0 [figure $result hd3_reduction_db]] \
         [within 1e-3 [expr {60.0 - 2.092 / 2}] [figure $result best_offset_deg]]
 } -result {43 1 1}
@@ -79,15 +79,15 @@ test model-1.5 {an edge at the start of the period} -body {
     for {set code 0} {$code < 64} {incr code} {
         lappend law $code [expr {90.0 + $code * 90.0 / 64}] 50.0
     }
-    set result [model [case_file edge [modelcases::uniform] [modelcases::uniform] $law]]
+    set result [model [case_file edge [modelcases::uniform] $law]]
     set radians [expr {acos(-1) / 180.0 * 43 * 90.0 / 64}]
     set expected [expr {-20.0 * log10(abs(cos(1.5 * $radians)) / cos(0.5 * $radians))}]
     list [figure $result best_code] [within 0.01 $expected [figure $result hd3_reduction_db]]
 } -result {43 1}
 
 # UNIT CURRENTS
-# The sample's units bend the law through W(k); the nominal units and the
-# measured ends leave no residual.
+# The sample's units bend the law through W(k), and the measured codes are
+# taken against the same W.
 
 proc doubled {unit} {
     set currents [modelcases::uniform]
@@ -96,7 +96,7 @@ proc doubled {unit} {
 }
 
 test model-2.1 {unit 20 at twice its current doubles the step at code 21} -body {
-    set result [model [case_file double20 [doubled 20] [modelcases::uniform] [modelcases::ends]]]
+    set result [model [case_file double20 [doubled 20] [modelcases::ends]]]
     set nominal [expr {90.0 / 65}]
     set step21 [expr {[figure $result model_phase_deg_21] - [figure $result model_phase_deg_20]}]
     set step20 [expr {[figure $result model_phase_deg_20] - [figure $result model_phase_deg_19]}]
@@ -105,21 +105,31 @@ test model-2.1 {unit 20 at twice its current doubles the step at code 21} -body 
 } -result {21 1 1}
 
 test model-2.2 {unit 50 at twice its current, the largest step found late in the quadrant} -body {
-    set result [model [case_file double50 [doubled 50] [modelcases::uniform] [modelcases::ends]]]
+    set result [model [case_file double50 [doubled 50] [modelcases::ends]]]
     list [figure $result max_step_code] [within 1e-3 [expr {180.0 / 65}] [figure $result max_step_deg]]
 } -result {51 1}
 
 test model-2.3 {uniform units step by 90/64 degrees} -body {
-    set result [model [case_file uniform [modelcases::uniform] [modelcases::uniform] [modelcases::ends]]]
+    set result [model [case_file uniform [modelcases::uniform] [modelcases::ends]]]
     within 1e-3 1.40625 [figure $result max_step_deg]
 } -result 1
 
 test model-2.4 {a measured residual bends the law linearly between measured codes} -body {
     set law [list 0 20.0 50.0 32 [expr {20.0 + 45.0 + 2.0}] 50.0 63 [expr {20.0 + 90.0 * 63 / 64}] 50.0]
-    set result [model [case_file bent [modelcases::uniform] [modelcases::uniform] $law]]
+    set result [model [case_file bent [modelcases::uniform] $law]]
     set zero [figure $result model_phase_deg_0]
     list [within 1e-3 [expr {90.0 * 16 / 64 + 1.0}] [expr {[figure $result model_phase_deg_16] - $zero}]] \
         [within 1e-3 [expr {90.0 / 64 + 2.0 / 32}] [figure $result max_step_deg]]
+} -result {1 1}
+
+# Code 32 measured on a straight line, the bend of unit 20 lies in the
+# measured phase as well and must not be counted twice.
+test model-2.5 {the law passes through every measured code whatever the units} -body {
+    set law [list 0 20.0 50.0 32 [expr {20.0 + 45.0}] 50.0 63 [expr {20.0 + 90.0 * 63 / 64}] 50.0]
+    set result [model [case_file through [doubled 20] $law]]
+    set zero [figure $result model_phase_deg_0]
+    list [within 1e-3 45.0 [expr {[figure $result model_phase_deg_32] - $zero}]] \
+        [within 1e-3 [expr {90.0 * 63 / 64}] [expr {[figure $result model_phase_deg_63] - $zero}]]
 } -result {1 1}
 
 # BAD INPUT
@@ -130,32 +140,32 @@ test model-3.1 {missing parameter file} -body {
 } -result {1 1}
 
 test model-3.2 {garbled current} -body {
-    set path [case_file garbled [modelcases::uniform] [modelcases::uniform] [modelcases::ends]]
+    set path [case_file garbled [modelcases::uniform] [modelcases::ends]]
     set channel [open $path a]
     puts $channel "unit 3 three"
     close $channel
     lassign [model $path] status text
-    list $status [string match "*line 132*'unit' takes a code and a current*" $text]
+    list $status [string match "*line 68*'unit' takes a code and a current*" $text]
 } -result {1 1}
 
 test model-3.3 {unknown code} -body {
-    lassign [model [case_file unknown [modelcases::uniform] [modelcases::uniform] \
+    lassign [model [case_file unknown [modelcases::uniform] \
         [concat [modelcases::ends] {70 100.0 50.0}]]] status text
     list $status [string match "*unknown code 70*" $text]
 } -result {1 1}
 
 test model-3.4 {a unit without a current} -body {
-    lassign [model [case_file short [lrange [modelcases::uniform] 0 62] [modelcases::uniform] [modelcases::ends]]] status text
+    lassign [model [case_file short [lrange [modelcases::uniform] 0 62] [modelcases::ends]]] status text
     list $status [string match "*no current for unit 63*" $text]
 } -result {1 1}
 
 test model-3.5 {code 63 not measured} -body {
-    lassign [model [case_file open [modelcases::uniform] [modelcases::uniform] {0 20.0 50.0}]] status text
+    lassign [model [case_file open [modelcases::uniform] {0 20.0 50.0}]] status text
     list $status [string match "*codes 0 and 63 must both be measured*" $text]
 } -result {1 1}
 
 test model-3.6 {unknown key} -body {
-    set path [case_file key [modelcases::uniform] [modelcases::uniform] [modelcases::ends]]
+    set path [case_file key [modelcases::uniform] [modelcases::ends]]
     set channel [open $path a]
     puts $channel "offset 3 1.0"
     close $channel
@@ -164,7 +174,7 @@ test model-3.6 {unknown key} -body {
 } -result {1 1}
 
 test model-3.7 {Icarus not found} -body {
-    set path [case_file noicarus [modelcases::uniform] [modelcases::uniform] [modelcases::ends]]
+    set path [case_file noicarus [modelcases::uniform] [modelcases::ends]]
     set saved $env(PATH)
     set env(PATH) /nonexistent
     set result [model $path]
@@ -183,29 +193,6 @@ test model-3.8 {empty parameter file} -body {
 # RUNNER
 
 source [file join $root model run.tcl]
-
-test model-4.1 {a sample header gets the corner's own libraries} -body {
-    set path [file join $scratch sample_header.spice]
-    set channel [open $path w]
-    puts $channel "* tt sample 3"
-    puts $channel ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch"
-    puts $channel ".lib /kit/models/cornerRES.lib res_typ_mismatch"
-    puts $channel ".lib /kit/models/cornerDIO.lib dio_tt"
-    puts $channel ".option seed=3"
-    close $channel
-    set text [model::nominal_header $path]
-    list [regexp -line {^\.lib /kit/models/cornerMOSlv\.lib mos_tt$} $text] \
-        [regexp -line {^\.lib /kit/models/cornerRES\.lib res_typ$} $text] \
-        [regexp {_mismatch} $text]
-} -result {1 1 0}
-
-test model-4.2 {a mismatch library that cannot be replaced is an error} -body {
-    set path [file join $scratch odd_header.spice]
-    set channel [open $path w]
-    puts $channel ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch extra"
-    close $channel
-    list [catch {model::nominal_header $path} message] [string match "*mismatch library is left*" $message]
-} -result {1 1}
 
 # The largest model error is found whichever code carries it and whatever its sign.
 proc law_pair {code offset} {

@@ -2,19 +2,14 @@ namespace eval modelcases {
     variable unit 3.75e-6
 }
 
-# Parameter file of the model: CURRENTS of the sample's units, NOMINAL of the
-# transient's, and LAW a list of code, phase and duty.
-proc modelcases::write {path currents nominal law} {
+# Parameter file of the model: CURRENTS of the sample's units and LAW a list
+# of code, phase and duty.
+proc modelcases::write {path currents law} {
     set channel [open $path w]
     puts $channel "# model test case"
     set index 0
     foreach current $currents {
         puts $channel [format "unit %d %.6e" $index $current]
-        incr index
-    }
-    set index 0
-    foreach current $nominal {
-        puts $channel [format "nominal %d %.6e" $index $current]
         incr index
     }
     foreach {code phase duty} $law {
