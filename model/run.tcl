@@ -41,6 +41,9 @@ proc model::environment {name} {
 # SIMULATION
 
 # Runs one deck and fails on a non-zero exit or any error line in its log.
+# The core starts with every LO phase high, where gmin stepping fails and
+# source stepping finds the operating point. A failure of source stepping
+# would leave a transient operating point, so it is an error too.
 proc model::ngspice {folder deck} {
     set log [file join $folder [file rootname [file tail $deck]].log]
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
@@ -56,6 +59,8 @@ proc model::ngspice {folder deck} {
         {no such command}
         {^Undefined parameter}
         {Unable to open input file}
+        {source stepping failed}
+        {Transient op started}
     } {
         if {[regexp -line -- $pattern $text line]} {
             error "ngspice reported '[string trim $line]' on $deck, see $log"

@@ -1,12 +1,13 @@
 # Model block run at the slow corner
 
 The model reads phi0 and the residuals of seven codes from one transient of
-the core without the decoder, which holds code 0 from the operating point for
-28 cycles and then steps up through the other codes (real-number model note,
-Block run of the core). The hold of code 0 was chosen at tt, where code 0 is
-within about 0.05 degree of its settled phase after 27 cycles. At ss it is not.
+the core without the decoder, which holds code 0 from the operating point and
+then steps up through the other codes (real-number model note, Block run of
+the core). The hold of code 0 was first chosen at tt, 28 cycles, where code 0
+is within about 0.05 degree of its settled phase after 27 cycles. At ss it was
+not.
 
-## What the runs show
+## What the runs showed
 
 `signoff sim signoff/distip.toml model --corner ss,ff --samples 0 -j 2` at
 commit 58cdc64 (schematic blocks, extracted array), phase of code 0 in the
@@ -17,43 +18,96 @@ cycles of its hold, read from the run's own waves (degrees):
 | ss | 204.40 | 181.02 | 179.10 | 180.23 | 181.95 |
 | ff | 3.06 | 4.46 | 4.78 | 4.90 | 4.98 |
 
-At ss code 0 is still rising by 0.86 degree a cycle when it is read, and at ff
-by 0.04. After the bias changes merged at commit d5e14c2 the ss run reads
-code 0 at 179.20 degrees in cycle 27, still rising by 0.79 degree a cycle.
-The model's code 63 lies 92.83 degrees after its code 0 at ss (commit
-58cdc64), against 89.5 for held codes with the decoder (note on the sweep
-phase against held codes), so phi0 reads several degrees low. Every other code is read later,
-when the core has settled further, so the whole law leans: the step of codes
-0 to 12 comes out 1.87 degrees at ss, and the best code for HD3 moves from
-about 40 to 37.
+At ss code 0 was still rising by 0.86 degree a cycle when it was read, and at
+ff by 0.04. Every other code is read later, when the core has settled
+further, so the whole law leaned: the step of codes 0 to 12 came out 1.87
+degrees at ss, and the best code for HD3 moved from about 40 to 37.
 
-Held codes of the same core at ss (`signoff sim signoff/distip.toml law_1g2
---corner ss`, work tree of branch model before the merge, with the circuits of
-commit 3b075b9, each code held 40 ns from its operating point) put code 0 at 186.03 degrees and code 40 at
-247.56. The model's run read 181.95 and 246.99, so its code 0 is 4.1 degrees
-low and its code 40 0.6 low. Code 40 lies 61.5 degrees after code 0 in the
-held law and 65.0 in the model.
+On the circuits of commit e5ff25d the same run (`signoff sim
+signoff/distip.toml model --corner ss --samples 0`, work tree of branch
+model2) read code 0 at 179.20, code 40 at 243.01 and code 63 at 271.25
+degrees. A scratch run of the same core holding code 0 for 72 cycles from the
+same operating point puts the settled phase at 182.42 degrees (182.41 to
+182.42 over cycles 55 to 71), so the model's code 0 was 3.2 degrees low.
 
 ## Cause
 
-The self-biased comparator starts far from its running state. With the LO
-static at the operating point, its first-stage outputs average 0.85 and
-1.03 V over the first cycle against about 0.57 V in running (tt, scratch run
-of the core with code 0 held, nodes saved), and its coupled inputs take some
-20 cycles to recharge through 40 and 100 kohm. At ss the stages are slower and
-the recovery takes longer. Starting the four LO phases at vdd/2, or with lo_in
-and lo_qn high, did not shorten it at tt (real-number model note).
+The core starts far from its running state, and at ss two loops recover one
+after the other. With every LO phase low at the operating point, the switching
+pairs steer their currents to one side, and the summing nodes start at 1.04
+and 0.79 V (first-cycle averages at ss) against 0.754 V in running. The CMFB
+output starts at 0.86 V against 0.61 V and takes about 12 cycles to pull the
+common mode back, undershooting to 0.69 V. The self-biased comparator then
+recovers through its 40 and 100 kohm bias resistors. Its PMOS gate falls from
+0.52 to 0.38 V only by cycle 32, and its first-stage outputs, 0.25 V at cycle
+16, reach their running 0.38 V at the same time (per-cycle averages of the
+72-cycle scratch run, nodes saved). At tt the bias line vbn drifts as well and
+is still 0.3 mV high after 48 cycles.
 
-## What would fix it
+## Attempts
 
-- Hold code 0 until it settles at ss. The sweeps hold code 0 for 60 ns for the
-  same reason. At 48 cycles or more the tt run would take about a third more
-  CPU time than now, against a budget that it already exceeds.
-- Read code 64 (every unit on bus A) at the end of the run, where the core has
-  settled, and take phi0 as its phase less 90 degrees. Code 64 is read after a
-  step, so it carries the lag of code 63 (0.36 degree at tt), which would then
-  move every code.
+Every attempt is a scratch run of the core of the model bench with code 0
+held, on the circuits of commit e5ff25d (work tree of branch model2,
+schematic blocks, extracted array), with the phase of code 0 read in each
+cycle (degrees).
 
-Neither was built. The tt figures, the agreement with the sweep and the
-sample runs at tt are not affected. The ss figures of the model, and its HD3
-prediction at ss, should not be used until one of the fixes is in.
+| Start | Corner | Cycle 15 | Cycle 21 | Cycle 25 | Cycle 39 | Settled |
+|---|---|---|---|---|---|---|
+| LO phases low (as built) | ss | 197.03 | 176.90 | 177.64 | 182.67 | 182.42 |
+| LO phases at vdd/2 | ss | 195.91 | 176.84 | 177.81 | 182.67 | |
+| LO phases high | ss | 182.82 | 182.50 | 182.43 | 182.42 | 182.42 |
+| LO phases low (as built) | tt | 67.13 | 69.19 | 69.96 | 70.05 | |
+| LO phases at vdd/2 | tt | 67.16 | 69.22 | 69.99 | 70.05 | |
+| LO phases high | tt | 70.24 | 70.11 | 70.09 | 70.09 | 70.09 |
+| LO phases high | ff | 6.83 | 6.77 | 6.76 | 6.74 | 6.74 |
+
+- A longer first hold. The run from every LO phase low is within 0.1 degree
+  of settled at ss only from cycle 46, which would add 18 cycles and some 30
+  CPU seconds to every run at every corner. Not built.
+- Every LO phase at vdd/2 at the operating point, through a source in series
+  with each LO source that falls to zero in the first 40 ps. It did not help.
+  At ss, 0.54 V on a pair's gates barely turns it on, so the CMFB output
+  still starts at 0.86 V.
+- Code 64 read at the end as the reference. Not built. Code 64 is read after
+  a step and carries its lag (0.36 degree at code 63 at tt), and it puts the
+  whole ramp on integrator A, so it equals code 0 plus 90 degrees only as
+  closely as the two integrators match.
+- Every LO phase high at the operating point, through the same series
+  sources. Both devices of every switching pair then conduct with full gate
+  drive and split the current evenly, so the summing nodes start level at
+  their running common mode and the CMFB output starts at 0.61 V. This is the
+  fix. The same sources are used at every corner.
+
+At tt the run from the low start ends 0.05 degree below the run from the high
+start after 47 cycles, with vbn 0.3 mV higher. The high start puts vbn at its
+settled value from the first cycles.
+
+## Fix
+
+The model bench now starts with every LO phase high, and code 0 is held for 22
+cycles and read in cycle 21. From the table above, code 0 is then read 0.02
+degree above settled at tt, 0.08 at ss and 0.03 at ff. The first hold is 6
+cycles shorter than before.
+
+Held codes of the same core at ss, each held for 32 cycles from the high start
+(scratch runs, work tree of branch model2), put code 40 at 243.45 degrees and
+code 63 at 271.79, so 61.03 and 89.37 degrees after code 0. Against these, the
+model's block run at ss reads:
+
+| Run | Code 0 | Code 40 after code 0 | Code 63 after code 0 |
+|---|---|---|---|
+| Held codes | 182.42 | 61.03 | 89.37 |
+| Model before the fix (commit e5ff25d) | 179.20 | 63.81 | 92.05 |
+| Model with the fix (commit 49c45f6) | 182.50 | 60.34 | 88.77 |
+
+The model rows come from `signoff sim signoff/distip.toml model --corner
+ss --samples 0`, the first at commit e5ff25d and the second at commit
+49c45f6 (model, with its parameters from the schematic blocks and the
+extracted array). Code 0 is now within 0.08 degree of its held phase, and the
+law no longer leans. Codes 40 and 63 read 0.69 and 0.60 degree below their
+held phases, because each is read four to six cycles after a step and the
+reading lags at ss by more than at tt. The sweeps lag in the same way (0.71
+degree at code 63 at ss, note on the sweep phase against held codes). With
+the fix the model at ss gives a largest step of 1.533 degrees (code 2)
+against 1.820 (code 6) before, and an HD3 reduction of 39.87 dB at code 40
+against 34.76 dB at code 37.
