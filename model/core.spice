@@ -52,6 +52,10 @@ vhold_qp lo_qp_h lo_qp_s pwl(0 {vdd} 40p 0)
 vhold_in lo_in_h lo_in_s pwl(0 {vdd} 40p 0)
 vhold_qn lo_qn_h lo_qn_s pwl(0 {vdd} 40p 0)
 
+* Gmin stepping fails from this start and took 16 s at tt before source stepping found the operating
+* point. Without it Newton finds the same point in 4 s.
+.option gminsteps=0
+
 * LOAD
 xload out lo_out vdd_load vss lo_driver
 vload vdd_load 0 {vdd_load}

@@ -41,9 +41,9 @@ proc model::environment {name} {
 # SIMULATION
 
 # Runs one deck and fails on a non-zero exit or any error line in its log.
-# The core starts with every LO phase high, where gmin stepping fails and
-# source stepping finds the operating point. A failure of source stepping
-# would leave a transient operating point, so it is an error too.
+# The core runs without gmin stepping, so source stepping is its fallback. A
+# failure of source stepping would leave a transient operating point, so it
+# is an error too.
 proc model::ngspice {folder deck} {
     set log [file join $folder [file rootname [file tail $deck]].log]
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
