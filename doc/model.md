@@ -14,13 +14,19 @@ The phase of code k in quadrant q is
 
     phase(k) = phi0 + 90 q + 90 W(k) / W(64) + s(k)
 
-- W(k) is the sum of the first k unit currents from the DC run of the sample,
-  so a sample's unit mismatch enters the law through W alone.
+- W(k) is the sum of the first k unit currents from the DC run of the sample.
 - phi0 is the measured phase of code 0.
 - s(k) interpolates linearly between the residuals of the measured codes,
-  r(m) = phase(m) - phi0 - 90 Wn(m) / Wn(64), where Wn comes from the DC run
-  without mismatch. The transient that measures the codes also runs without
-  mismatch, so its residuals are taken against its own DAC.
+  r(m) = phase(m) - phi0 - 90 W(m) / W(64).
+
+The transient that measures the codes runs with the same sample as the DC
+run. A sample's unit mismatch therefore enters through W, and the mismatch of
+the comparator, buffer and integrators, which bends the law as well as
+shifting it, enters through the residuals. Both runs instantiate the bias and
+the DAC first, so the kit draws the same numbers for their devices in both. A
+DC run with two extra devices after the DAC gave the same 64 unit currents,
+and one with an extra device before the bias did not (tt, seed 3, scratch
+decks, work tree of branch model2).
 
 The duty of each code is interpolated in the same way. The largest step is
 the largest |phase(k) - phase(k - 1)| for k = 1 to 63.
@@ -53,13 +59,10 @@ of the quadrant, which lies next to 60 degrees, with its offset from code 0.
 | Parameter | Block run | Devices |
 |---|---|---|
 | Unit currents of W(k) | DC, bias and DAC, each unit steered to bus A in turn, buses held at 0.4 V (`model/units.spice`) | the corner, with the sample's mismatch |
-| Unit currents of Wn(k) | a second run of the same DC deck | the corner without mismatch |
-| phi0, measured phases and duties | transient of the core without the decoder (`model/core.spice`), described below | the corner without mismatch |
+| phi0, measured phases and duties | transient of the core without the decoder (`model/core.spice`), described below | the corner, with the sample's mismatch |
 
-Every `model` run, nominal or sample, makes its own DC runs and its own
-transient, because benches share no results. A nominal run uses one DC run for
-both W and Wn. The runner writes the nominal header from the bench header by
-putting the corner's own libraries in place of the mismatch libraries.
+Every `model` run, nominal or sample, makes its own DC run and its own
+transient from the bench header, because benches share no results.
 
 The runner fails with a message on a failed simulation, an error line in a
 log, a missing measurement, a window that is not a scheduled code, a missing
@@ -70,7 +73,12 @@ or garbled parameter file, a code outside 0 to 63 and a failed Icarus run.
 The core is the bias, the DAC (drawn and extracted), both integrators, the
 summer, the comparator and the buffer into the PA LO driver, driven by the LO
 through 50 ohm with 40 ps edges as in the other benches. The decoder is left
-out. Each steering gate is driven through 1 kohm from a source per code
+out. A source in series with each LO source holds every LO phase high at the
+operating point and falls to zero in the first 40 ps. Both devices of every
+switching pair then conduct, so the summing common mode, the CMFB and the
+comparator bias start near their running values, and code 0 settles within
+about 20 cycles at every corner (note on the model's block run at the slow
+corner). Each steering gate is driven through 1 kohm from a source per code
 change with 40 ps edges. The steering edges start 117 ps after the lo_ip
 source edge, so the units move close to where the decoder moves them in the
 sweeps (106 to 131 ps after lo_ip at the core, note on the sweep phase
@@ -81,7 +89,7 @@ the measured codes. Each code is read in the last cycle of its hold:
 
 | Code | 0 | 12 | 34 | 40 | 46 | 54 | 63 |
 |---|---|---|---|---|---|---|---|
-| Cycles held | 28 | 8 | 4 | 4 | 4 | 4 | 6 |
+| Cycles held | 22 | 8 | 4 | 4 | 4 | 4 | 6 |
 
 Twenty codes held from their own operating points would cost about twenty
 times the settling of one, so we measured how fast the core settles before
@@ -89,12 +97,15 @@ choosing the schedule. The runs below are scratch decks of this core and
 earlier schedules of the model bench, all at tt in the work tree of branch
 model, with the schematic blocks and the extracted array:
 
-- From the operating point, code 0 reads 66.80 degrees in cycle 15 (counted
-  from 0), 69.85 in cycle 24, 70.09 in cycle 27 and 70.14 in cycle 30. It
-  then falls by about 0.01 degree a cycle while vbn settles. The coupled comparator inputs and vbn are
-  the slow nodes. Starting the four LO phases at vdd/2, or with lo_in and
-  lo_qn high, did not shorten the settling (66.84 and 66.69 degrees at cycles
-  15 and 16 against 66.80), so the LO starts as in the other benches.
+- From an operating point with every LO phase low, as in the other benches,
+  code 0 reads 66.80 degrees in cycle 15 (counted from 0), 69.85 in cycle
+  24, 70.09 in cycle 27 and 70.14 in cycle 30. It then falls by about 0.01
+  degree a cycle while vbn settles. Starting the four LO phases at vdd/2, or
+  with lo_in and lo_qn high, did not shorten the settling (66.84 and 66.69
+  degrees at cycles 15 and 16 against 66.80). At ss this start left code 0
+  3.2 degrees low after 28 cycles, and the start with every LO phase high
+  replaced it (note on the model's block run at the slow corner, where the
+  settling of code 0 from each start is tabled at tt, ss and ff).
 - A step up from code 0 overshoots. Counting the cycle in which the units
   move as the first, code 12 reads 88.66 degrees in the fourth and fifth
   cycles, 88.36 in the eighth and 88.22 in the tenth. The held law puts it
@@ -118,32 +129,33 @@ degrees at codes 0, 8, 16, 32, 40, 48 and 63.
 
 Figures of `signoff sim signoff/distip.toml model --corner tt --samples 3 -j 2`
 (nominal and three samples) and `--corner ss,ff --samples 0 -j 2`, both at
-commit d5e14c2 (model, with its parameters from the schematic blocks and the
-extracted array):
+commit 49c45f6 (model, with its parameters from the schematic blocks and the
+extracted array). Each sample's transient runs with its own mismatch.
 
-| Run | max_step_deg | Code | hd3_reduction_db | Best code | Its offset (deg) |
-|---|---|---|---|---|---|
-| tt | 1.565 | 35 | 41.11 | 40 | 59.83 |
-| tt, sample 1 | 1.603 | 37 | 37.75 | 40 | 59.64 |
-| tt, sample 2 | 1.606 | 36 | 38.23 | 40 | 59.67 |
-| tt, sample 3 | 1.592 | 36 | 41.09 | 40 | 59.82 |
-| ss | 1.820 | 6 | 34.76 | 37 | 59.39 |
-| ff | 1.549 | 2 | 39.41 | 40 | 60.33 |
+| Run | max_step_deg | Code | hd3_reduction_db | Best code | Its offset (deg) | Duty at codes 0 and 40 (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.567 | 39 | 41.93 | 40 | 59.86 | 49.73, 48.34 |
+| tt, sample 1 | 1.688 | 37 | 33.93 | 40 | 60.64 | 50.24, 48.56 |
+| tt, sample 2 | 1.775 | 36 | 48.24 | 39 | 60.13 | 49.57, 49.37 |
+| tt, sample 3 | 1.616 | 9 | 27.67 | 40 | 59.79 | 46.22, 44.55 |
+| ss | 1.533 | 2 | 39.87 | 40 | 60.34 | 49.45, 49.39 |
+| ff | 1.538 | 1 | 46.85 | 40 | 60.08 | 49.79, 48.77 |
 
-The same runs at commit 58cdc64, before the bias changes of the merge, gave
-1.562, 1.600, 1.603 and 1.589 degrees and 40.79, 37.46, 37.94 and 40.76 dB at
-tt, 1.867 degrees and 35.80 dB at ss, and 1.543 degrees and 48.43 dB at ff.
-The HD3 figure moves by several dB when the best code lands a few tenths
-of a degree closer to or further from 60 degrees, or when the duty of the two
-codes differs by a few tenths of a percent.
+The duties are those of the measured codes 0 and 40 in each run's
+transient. Sample 3 misses the specification's 30 dB although its best code
+lies 0.21 degree from 60 degrees. Its comparator and buffer move the duty to
+46.2 % at code 0 and 44.6 % at code 40. Away from 50 % the third harmonic of
+a pulse changes quickly with its width, so the two halves no longer cancel.
+This is the duty error with mismatch of the comparator, seen at 2.0 GHz and ss
+in the whole core (note on the output duty cycle with mismatch), and it
+belongs to the comparator, not to the model. When the transient ran without
+mismatch (commit d5e14c2), the same three seeds gave 37.75, 38.23 and 41.09
+dB and largest steps of 1.603, 1.606 and 1.592 degrees.
 
-The unit spread of the three samples is 1.96, 1.94 and 1.60 % (sigma over
-mean of the 64 units of their DC runs at commit 58cdc64). The specification
-rows take 12 samples at tt for the step and 6 at every corner for HD3. Those
-were not run here.
-
-At ss the figures are not trustworthy, because code 0 has not settled when it
-is read (see the note on the model's block run at the slow corner).
+The unit spread of the three samples is 1.98, 1.97 and 1.62 % (sigma over
+mean of the 64 units of their DC runs). The specification rows take 12
+samples at tt for the step and 6 at every corner for HD3. Those were not run
+here.
 
 The largest step of the model is the largest step of a smooth law plus the
 unit mismatch. The sweeps also show steps that differ by up to 0.5 degree
@@ -160,15 +172,15 @@ comes from the core without the decoder, and its absolute phase need not be
 the sweep's. Fitting phi0 to the sweep would take a figure from the run that
 the model is compared with, and would hide a lag that grows along the sweep.
 
-`signoff sim signoff/distip.toml sweep_1g2 --corner tt` at commit d5e14c2
+`signoff sim signoff/distip.toml sweep_1g2 --corner tt` at commit 49c45f6
 (sweep on the schematic blocks with the extracted array, model as above) gave
-model_error_deg = 0.364 at code 6, against the specification's 0.7. The model
-lies within +0.36 and -0.29 degree of the sweep at every code. The largest
+model_error_deg = 0.361 at code 1, against the specification's 0.7. The model
+lies within +0.36 and -0.27 degree of the sweep at every code. The largest
 errors sit where the sweep's own steps jump (codes 1 and 6), and the model
-reads up to 0.29 degree below the sweep at codes 48 to 60. The sweep's own
-largest step was 1.764 degrees (code 7). The same run at commit 58cdc64,
-before the bias changes of the merge, gave 0.364 at code 1, and so did the
-schedule with code 24 also measured (commit c85de67).
+reads up to 0.27 degree below the sweep at codes 48 to 60. The sweep's own
+largest step was 1.764 degrees (code 7). The model's figures at tt are the
+same at commit 5be63d0. Before the start with every LO phase high, the same
+run gave 0.364 at code 6 (commit d5e14c2).
 
 The model does not predict the lag of the sweep against held codes (up to 0.55
 degree at tt, note on the sweep phase against held codes). Its own readings,
@@ -179,31 +191,52 @@ taken four to eight cycles after a code change, lag in the same way at codes
 
 ## CPU time
 
-A `model` run at tt simulates 50.2 ns of the core, plus the DC run (about 2
-seconds, two in a sample run) and Icarus (about 1 second). CPU time on this
-shared machine moved with the load of the other runs. The runner at tt,
-started by hand with the header and netlist of a `signoff sim` run, took:
+A `model` run at tt simulates 44.4 ns of the core (53.25 cycles), plus the DC
+run (about 4 seconds) and Icarus (under a second). A sample run makes one DC
+run, the same as a nominal run. CPU time on this shared machine moves with
+the load of the other runs, so settings were compared side by side, started
+together. The runner was started by hand with the header and netlist of a
+`signoff sim` run at tt, nominal:
 
-| Schedule | Commit | CPU seconds | Load average |
+| Runner | Cycles | CPU seconds | Load average |
 |---|---|---|---|
-| with code 24, 63.25 cycles | c504ab6 | 80.6 | about 5 |
-| with code 24, 63.25 cycles | c504ab6 | 128.9 | about 6 |
-| without code 24, 60.25 cycles | 58cdc64 | 127.3 | about 5 |
+| commit e5ff25d (low start, code 0 held 28 cycles) | 59.25 | 114.6 | 3.6 |
+| commit 49c45f6 (high start, code 0 held 22 cycles) | 53.25 | 123.7 | 3.5 |
+| commit e5ff25d | 59.25 | 106.5 | 3.4 |
+| commit 5be63d0 (as 49c45f6, no gmin stepping) | 53.25 | 97.5 | 3.7 |
 
-The first two rows are the same run 15 minutes apart. Against the 72 seconds
-that a model run may take at tt, the runs were 12 to 79 % over. Dropping another code would save about 5 seconds, and holding code 0
-for 26 cycles about 3 seconds with phi0 0.12 degree low at tt. We have not
-made either cut, because the agreement with the sweep has 0.34 degree left
-and the slow corner already needs a longer hold of code 0 (note on the
-model's block run at the slow corner).
+Each pair of rows ran at the same time. The high start alone did not pay,
+because gmin stepping fails from it and the operating point then took 16.1
+CPU seconds at tt against 4.5 from the low start. Without gmin stepping Newton
+finds the same operating point in 3.6 seconds (2.7 at ss, where gmin stepping
+took 9.3), and the run is 9 % cheaper than before. In the `signoff sim` run of
+the three samples at commit 49c45f6 (two runs at once, load about 3) each run
+took 73 to 86 seconds.
 
-Times of the `signoff sim` runs at commit 58cdc64, each including the
+Against the 72 seconds that a model run may take at tt, the run is still 35 %
+over at a load near 3.7, and 1 to 20 % over in the sample runs at a load near
+3.
+The cuts we weighed, each run at tt in the work tree of branch model2 against
+the sweep of the `sweep_1g2` run below:
+
+- A largest time step of 20 ps in place of 10 ps. Side by side it cut the
+  time points by 30 % but the CPU time by only 6 % (98.3 against 104.6
+  seconds), and it moved code 40 by 0.40 degree against code 0. Not taken.
+- Code 0 held 20 cycles. The model error stayed at 0.359 degree (code 1),
+  and the run is 2 cycles shorter, but code 0 is then read 0.16 degree above
+  settled at ss (note on the model's block run at the slow corner). Not taken.
+- Six codes (0, 12, 34, 43, 52 and 63) with code 0 held 20 cycles, 47.25
+  cycles in all. The model error grew to 0.536 degree (code 48). Not taken.
+- Leaving out code 54, code 46 or code 12 from the measured codes of the
+  run above gave model errors of 0.80, 0.88 and 0.53 degree.
+
+The model therefore stays over its CPU share. A further saving needs a
+cheaper core per cycle, not a shorter schedule.
+
+Times of the `signoff sim` runs at commit 49c45f6, each including the
 extraction of the array, with other runs on the machine:
 
 | Run | CPU seconds | Runs at once |
 |---|---|---|
-| model, ss and ff nominal | 177.4 | 2 |
-| model, tt nominal and 3 samples | 446.9 | 2 |
-| sweep_1g2, tt (model and sweep) | 889.5 | 1 |
-
-At commit d5e14c2 the same runs took 238.9, 524.0 and 1005.7 CPU seconds.
+| model, ss and ff nominal | 147.5 | 2 |
+| model, tt nominal and 3 samples | 310.8 | 2 |
