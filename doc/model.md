@@ -66,7 +66,8 @@ transient from the bench header, because benches share no results.
 
 The runner fails with a message on a failed simulation, an error line in a
 log, a missing measurement, a window that is not a scheduled code, a missing
-or garbled parameter file, a code outside 0 to 63 and a failed Icarus run.
+or garbled parameter file, a code outside 0 to 63, a failed Icarus run and an
+operating point that source stepping cannot find.
 
 ## Block run of the core
 

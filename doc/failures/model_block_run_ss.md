@@ -89,6 +89,11 @@ cycles and read in cycle 21. From the table above, code 0 is then read 0.02
 degree above settled at tt, 0.08 at ss and 0.03 at ff. The first hold is 6
 cycles shorter than before.
 
+From this start gmin stepping fails, and the operating point took 16.1 CPU
+seconds at tt before source stepping found it. The core deck therefore runs
+without gmin stepping, and the same operating point is found in about 3
+seconds (real-number model note, CPU time).
+
 Held codes of the same core at ss, each held for 32 cycles from the high start
 (scratch runs, work tree of branch model2), put code 40 at 243.45 degrees and
 code 63 at 271.79, so 61.03 and 89.37 degrees after code 0. Against these, the
