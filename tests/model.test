@@ -221,5 +221,46 @@ test model-4.5 {a sweep without code 17 is an error} -body {
     list [catch {model::error_against $model $sweep} message] $message
 } -result {1 {the sweep printed no phase for code 17}}
 
+# A stand-in for ngspice that exits cleanly but prints LOG, so the runner
+# must judge the log alone.
+proc fake_ngspice {log} {
+    set folder [file join $::scratch fakebin]
+    file mkdir $folder
+    set script [file join $folder ngspice]
+    set channel [open $script w]
+    puts $channel "#!/bin/sh"
+    foreach line [split $log \n] {
+        puts $channel "echo '$line'"
+    }
+    close $channel
+    file attributes $script -permissions 0755
+    return $folder
+}
+
+proc run_fake {log} {
+    set saved $::env(PATH)
+    set ::env(PATH) [fake_ngspice $log]:$saved
+    set status [catch {model::ngspice $::scratch [file join $::scratch fake.sp]} message]
+    set ::env(PATH) $saved
+    return [list $status $message]
+}
+
+test model-4.6 {a failed source stepping fails the run} -body {
+    lassign [run_fake "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started"] status message
+    list $status [string match "*source stepping failed*" $message]
+} -result {1 1}
+
+test model-4.7 {a transient operating point alone fails the run} -body {
+    lassign [run_fake "Note: Transient op started\nNote: Transient op finished successfully"] status message
+    list $status [string match "*Transient op started*" $message]
+} -result {1 1}
+
+test model-4.8 {source stepping that completes passes} -body {
+    run_fake "Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 6855"
+} -result {0 {Note: Starting source stepping
+Note: Source stepping completed
+No. of Data Rows : 6855
+}}
+
 file delete -force $scratch
 cleanupTests
