@@ -328,3 +328,68 @@ did about them:
        step-hold` (note on the residue of a large code step). The CPU time
        of the present CI is in the note on CPU time.
      - the CPU-time note
+
+Review of a duty-correction loop
+--------------------------------
+
+Finding M1 leaves a duty spread that sizing cannot close, and the same spread
+costs HD3 reduction in the model. We planned a loop inside the comparator that
+low-passes the output, compares it with its complement in a long PMOS pair of
+1 to 2 mV offset, and steers about 15 uA of differential current into the
+first-stage outputs, with a filter of 10 to 20 ns. A fresh reviewer, given the
+specification, the architecture and this plan, worked it through by hand. No
+simulation was run for the review, and the loop is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1. The pair's current goes into a node of about 1 kohm, so the loop
+       is proportional with a DC gain of 0.35 to 0.6. Sample 4 at code 43
+       (45.61 %) would land at 46.8 to 47.3 %, and a 3-sigma sample near
+       45 %.
+     - serious
+     - An integrating loop with a DC gain of 40 or more (an amplifier into
+       a MIM integrator and a V-to-I stage, or a charge pump switched by
+       out).
+     - the comparator-and-buffer replay with 8 seeds, then duty_core_2g0
+       with 6 samples (to be run)
+   * - D2. With its gates at vdd/2 (0.54 V at ss) a PMOS sensing pair needs
+       its source above vdd at ss and -40 C, and an NMOS pair is no better.
+     - serious
+     - Fold the pair through mirrors or inject at the first-stage NMOS gate
+       through its 40 kohm, and level-shift the sensed levels to about
+       0.45 vdd.
+     - a DC operating point at ss, ff and fast devices at 1.08 V with the
+       Vds - Vdsat of the new devices (to be run)
+   * - D3. A 10 to 20 ns filter settles in 21 to 54 ns more per hold, and an
+       integrating loop in 70 to 180 ns, which adds 120 to 260 CPU minutes
+       to duty_2g0, duty_core_2g0 and the model runs.
+     - serious
+     - A dominant time constant of about 3 ns and a crossover of 15 to
+       20 MHz, so the loop settles within the present 32 ns holds.
+     - settling in the replay before any whole-core run (to be run)
+   * - D4. A pair drain on out1 adds about 18 % to its capacitance and takes
+       about 10 % of the first-stage current, while sweep_2g0 at tt keeps
+       0.04 degree of margin.
+     - moderate
+     - Inject at the first-stage NMOS gate and leave out1 alone.
+     - sweep_2g0 at tt and sweep_1g2 at every corner (to be run)
+   * - D5. The block has no complement of out. Sensing cmp leaves the
+       buffer's 0.72 % rms outside the loop, and a new inverter adds its own
+       skew.
+     - moderate
+     - Sense out alone against a vdd divider of the same rhigh, behind the
+       filter resistor.
+     - the buffer's share in the replay (to be run)
+   * - D6. The loop closes through the duty average of a switching wave, so
+       .ac cannot show its stability.
+     - moderate
+     - A transient step bench on the core (a forced current step on the
+       first stage, overshoot and settling at three corners) with its own
+       row, within the CPU budget.
+     - a duty_loop_step bench (to be built with the loop)
