@@ -97,20 +97,32 @@ make
 make test
 ```
 
-`make` runs the main job, the code sweep at 1.2 GHz at the typical corner,
-and prints phase and step for every code. `make test` runs the tcltest cases,
-draws the DAC unit array with Magic (`make layout`) and runs `signoff run` on
-every configuration in signoff/: signoff/distip.toml judges the whole
-interpolator (kind models, with the drawn array extracted) and
-signoff/distip_dac.toml the array alone (kind analog: DRC, LVS, extraction and
-its unit-current spread). `tclsh benches/crossed.tcl BENCH CORNER` runs a bench
-outside the locked corners, and `signoff sim signoff/distip.toml hold_1g2
---corner tt --at code=0,32,63` reads the settled phase and duty of held codes
-through the decoder.
+`make` runs the main job, the code sweep at 1.2 GHz at the typical corner with
+the real-number model beside it, and prints phase and step for every code and
+the model's error. `make test` runs the tcltest cases, draws the DAC unit array
+with Magic (`make layout`) and runs `signoff run` on every configuration in
+signoff/: signoff/distip.toml judges the whole interpolator and the model
+(kind models, with the drawn array extracted) and signoff/distip_dac.toml the
+array alone (kind analog: DRC, LVS, extraction and its unit-current spread).
+
+Other targets and commands, outside CI:
+
+| Command | What it runs |
+|---|---|
+| `make step-hold` | the code-step benches at tt, ss and ff (out of reach, see signoff/pending) |
+| `make datasheet-runs` | the supply bench at the four bands, for the datasheet |
+| `make plots RUN='...'` | the datasheet plots from the last whole sign-off run and the supply runs |
+| `tclsh benches/crossed.tcl BENCH CORNER` | a bench outside the locked corners |
+| `signoff sim signoff/distip.toml hold_1g2 --corner tt --at code=0,32,63` | the settled phase and duty of held codes through the decoder |
+
+The model (`model/`) is SystemVerilog with `real` signals, run in Icarus by a
+Tcl runner, and is described in the real-number model note. The DISTIP
+datasheet in doc/ is written for a designer who integrates the block.
 
 The sign-off command `signoff` is a required tool, installed with the machine
-image together with ngspice 45, Magic and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+image together with ngspice 45, Magic, Icarus and the IHP SG13G2 PDK under
+`$PDK_ROOT`. CI installs Debian's iverilog where Icarus is missing, and
+`make plots` installs Debian's gnuplot-nox. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off. Until then the open items stand in signoff/pending, which CI prints on
 every run. The limits files under signoff/ are copies of the locked limits and
 are never edited here.
