@@ -55,9 +55,13 @@ test: tcltest signoff
 tcltest: netlists
 	tclsh tests/all.tcl
 
+# Runs that fill every core cost more CPU time each, so the sign-off takes half
+# of them (see the note on CPU time).
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 2 ? n / 2 : n )))
+
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 clean:

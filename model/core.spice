@@ -37,24 +37,10 @@ vlo_ip lo_ip_s 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
 vlo_qp lo_qp_s 0 pulse(0 {vdd} {per/4} 40p 40p {per/2-40p} {per})
 vlo_in lo_in_s 0 pulse(0 {vdd} {per/2} 40p 40p {per/2-40p} {per})
 vlo_qn lo_qn_s 0 pulse(0 {vdd} {3*per/4} 40p 40p {per/2-40p} {per})
-rlo_ip lo_ip_h lo_ip 50
-rlo_qp lo_qp_h lo_qp 50
-rlo_in lo_in_h lo_in 50
-rlo_qn lo_qn_h lo_qn 50
-
-* START WITH EVERY LO PHASE HIGH
-* Each of these sources adds vdd at the operating point and falls to zero in the first 40 ps. Both
-* devices of every switching pair then conduct with full gate drive, which leaves the summing common
-* mode, the CMFB and the comparator bias close to their running values. From all phases low the core
-* took more than 40 cycles to settle at ss.
-vhold_ip lo_ip_h lo_ip_s pwl(0 {vdd} 40p 0)
-vhold_qp lo_qp_h lo_qp_s pwl(0 {vdd} 40p 0)
-vhold_in lo_in_h lo_in_s pwl(0 {vdd} 40p 0)
-vhold_qn lo_qn_h lo_qn_s pwl(0 {vdd} 40p 0)
-
-* Gmin stepping fails from this start and took 16 s at tt before source stepping found the operating
-* point. Without it Newton finds the same point in 4 s.
-.option gminsteps=0
+rlo_ip lo_ip_s lo_ip 50
+rlo_qp lo_qp_s lo_qp 50
+rlo_in lo_in_s lo_in 50
+rlo_qn lo_qn_s lo_qn 50
 
 * LOAD
 xload out lo_out vdd_load vss lo_driver

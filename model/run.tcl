@@ -8,13 +8,14 @@ namespace eval model {
     variable units 64
 
     # Codes read in the block run, in the order they are reached, each with
-    # the cycles it is held, read in its last cycle. Code 0 starts from the
-    # operating point with every LO phase high and is read within 0.1 degree
-    # of settled at tt, ss and ff. A step up from code 0 overshoots by about
+    # the cycles it is held, read in its last cycle. Code 0 is held from the
+    # operating point until its phase is within about 0.05 degree of settled at
+    # tt, and reads low at ss (note on the model's block run at the slow
+    # corner). A step up from code 0 overshoots by about
     # 0.45 degree and decays over some ten cycles, so code 12 is held longer.
     # Code 63 settles slowly after a step and is held longer too.
     variable schedule {
-        0 22  12 8  34 4  40 4  46 4  54 4  63 6
+        0 28  12 8  34 4  40 4  46 4  54 4  63 6
     }
 
     # Steering edges start this long after the lo_ip source edge, so the units
@@ -41,8 +42,7 @@ proc model::environment {name} {
 # SIMULATION
 
 # Runs one deck and fails on a non-zero exit or any error line in its log.
-# The core runs without gmin stepping, so source stepping is its fallback. A
-# failure of source stepping would leave a transient operating point, so it
+# A failure of source stepping would leave a transient operating point, so it
 # is an error too.
 proc model::ngspice {folder deck} {
     set log [file join $folder [file rootname [file tail $deck]].log]

@@ -74,12 +74,11 @@ operating point that source stepping cannot find.
 The core is the bias, the DAC (drawn and extracted), both integrators, the
 summer, the comparator and the buffer into the PA LO driver, driven by the LO
 through 50 ohm with 40 ps edges as in the other benches. The decoder is left
-out. A source in series with each LO source holds every LO phase high at the
-operating point and falls to zero in the first 40 ps. Both devices of every
-switching pair then conduct, so the summing common mode, the CMFB and the
-comparator bias start near their running values, and code 0 settles within
-about 20 cycles at every corner (note on the model's block run at the slow
-corner). Each steering gate is driven through 1 kohm from a source per code
+out. The LO starts from the operating point with every phase low, as in the
+other benches. A start with every phase high settles code 0 within about 20
+cycles at every corner but loses the operating point with mismatch at ss, so
+it was taken out, and code 0 reads low at ss (note on the model's block run
+at the slow corner). Each steering gate is driven through 1 kohm from a source per code
 change with 40 ps edges. The steering edges start 117 ps after the lo_ip
 source edge, so the units move close to where the decoder moves them in the
 sweeps (106 to 131 ps after lo_ip at the core, note on the sweep phase
@@ -90,7 +89,7 @@ the measured codes. Each code is read in the last cycle of its hold:
 
 | Code | 0 | 12 | 34 | 40 | 46 | 54 | 63 |
 |---|---|---|---|---|---|---|---|
-| Cycles held | 22 | 8 | 4 | 4 | 4 | 4 | 6 |
+| Cycles held | 28 | 8 | 4 | 4 | 4 | 4 | 6 |
 
 Twenty codes held from their own operating points would cost about twenty
 times the settling of one, so we measured how fast the core settles before

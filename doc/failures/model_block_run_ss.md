@@ -116,3 +116,21 @@ degree at code 63 at ss, note on the sweep phase against held codes). With
 the fix the model at ss gives a largest step of 1.533 degrees (code 2)
 against 1.820 (code 6) before, and an HD3 reduction of 39.87 dB at code 40
 against 34.76 dB at code 37.
+
+## Fix taken out
+
+The high start fails with mismatch at ss. In the CI run of commit 40a36dd all
+six ss samples of the model lost their operating point (NaN at every node,
+then "timestep too small" with trouble at iref), and the own duty row, whose
+bench included the same core, lost all six of its samples the same way. Two
+scratch runs of the model at ss with two samples each failed alike, one with
+gmin stepping allowed again and one with a nodeset of 0.6 V on iref as well.
+From the low start with gmin stepping allowed, both samples converged (22.92
+and 34.83 dB, largest steps 2.05 and 2.09 degrees, nominal 1.93 degrees at
+code 6 and 39.82 dB at code 35, with the 22-cycle hold).
+
+The model therefore starts from the low start again, without the option, with
+code 0 held 28 cycles as before, and its ss law leans as described at the top
+of this note. The item stays in the pending list. A start that converges with
+mismatch (for example a short high phase in the transient after a low
+operating point) has not been tried.
