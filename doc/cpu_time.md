@@ -1,5 +1,49 @@
 # CPU time of the benches
 
+Each bench run is one ngspice run on one thread, or for the model and the
+1.2 GHz sweep one Tcl runner with its ngspice and Icarus runs. The whole
+`.ci/run` must stay within 150 minutes of user CPU time, because a machine of
+this project's kind may have two cores and CI's limit is 120 minutes.
+
+## CI run of commit 40a36dd
+
+This run had the model (25 runs of `model`, and one in each sweep_1g2 run),
+the duty row with six mismatch samples on the core without the decoder, KLU,
+and the code-step benches out of CI. `.ci/run` ran in a fresh clone with an
+empty HOME on an otherwise idle machine of 8 cores, with `signoff run` on
+every core. It took 32.9 minutes of wall time and 195.6 minutes of user CPU
+time, over the 150 and over the 180 that CI must never pass. The six ss
+samples of the model and the six samples of the duty row lost their operating
+point in seconds (note on the model's block run at the slow corner), so a run
+in which they work would have cost about 25 minutes more.
+
+| Bench | Runs | CPU time (s) |
+|---|---|---|
+| sweep_1g2, with the model | 3 | 2881 |
+| model | 25 (6 failed early) | 2019 |
+| startup | 3 | 1906 |
+| rotate | 3 | 1332 |
+| sweep_1g0 | 1 | 843 |
+| cmfb_step | 3 | 701 |
+| sweep_2g0 | 1 | 621 |
+| duty_2g0 | 1 | 347 |
+| supply | 1 | 174 |
+| duty_core_2g0 | 6 (all failed early) | 61 |
+| cmfb, headroom | 7 | 58 |
+
+Each figure is the span from the first to the last file written in the run's
+folder, which is the CPU time of a run on one thread while it has a core to
+itself. The runs add up to 183 minutes, and the array's own configuration,
+the planted faults and the tcltest cases make up the rest.
+
+Runs that share every core cost more CPU time each. The model's runner took
+73 to 86 CPU seconds a run with two at once and 110 to 115 with three at once
+(real-number model note, CPU time), and the sweeps of the decoder's design
+runs took 320 to 420 s two at a time against 831 to 919 s with eight at once
+(below). The Makefile therefore gives `signoff run` half of the cores.
+
+## Earlier runs
+
 Each bench is one ngspice run on one thread. The times below come from the CI
 run of commit d07a0a5 in a fresh clone (`.ci/run`, both configurations, the
 DAC array drawn and extracted), taken from the time stamps of each run's deck
