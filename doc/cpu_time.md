@@ -38,9 +38,10 @@ the planted faults and the tcltest cases make up the rest.
 
 Runs that share every core cost more CPU time each. The model's runner took
 73 to 86 CPU seconds a run with two at once and 110 to 115 with three at once
-(real-number model note, CPU time), and the sweeps of the decoder's design
-runs took 320 to 420 s two at a time against 831 to 919 s with eight at once
-(below). The Makefile therefore gives `signoff run` half of the cores.
+(real-number model note, CPU time), and sweeps took 320 to 420 s two at a
+time in the decoder's design runs against 831 to 919 s with eight at once in
+the CI run of commit d07a0a5 (below), on designs that differed in detail. The
+Makefile therefore gives `signoff run` half of the cores.
 
 ## Earlier runs
 
