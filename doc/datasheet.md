@@ -170,7 +170,7 @@ Notes on the table:
 
 ## Plots
 
-`make plots` writes the plots below into doc/plots/ with gnuplot. It reads the spec folders left by a whole `make signoff` and the supply runs of `make datasheet-runs`, so each plot comes from the sign-off run made before it. The plots are not kept in the repository.
+`make plots` writes the plots below into doc/plots/ with gnuplot. It reads the spec folders left by a whole `make signoff` and the supply runs of `make datasheet-runs`, and each plot names the run it comes from. The plots kept here come from the CI run and the supply runs named in the table above.
 
 ![Phase against code](plots/phase.png)
 
