@@ -210,7 +210,24 @@ proc model::core_run {folder header netlist} {
     if {[llength $measured] != 3 * [llength $codes]} {
         error "core run: [expr {[llength $measured] / 3}] codes measured against [llength $codes] scheduled"
     }
-    return $measured
+    return [unwrap $measured]
+}
+
+# The measurement reads each phase in 0 to 360 degrees, and at ff the law
+# crosses 360 between codes 0 and 12. The codes climb by well under half a
+# turn from one measured code to the next, so each is taken within half a turn
+# of the one before.
+proc model::unwrap {measured} {
+    set unwrapped {}
+    set previous ""
+    foreach {code phase duty} $measured {
+        if {$previous ne ""} {
+            set phase [expr {$previous + [phase::wrap180 [expr {$phase - $previous}]]}]
+        }
+        lappend unwrapped $code $phase $duty
+        set previous $phase
+    }
+    return $unwrapped
 }
 
 # PARAMETER FILE

@@ -221,6 +221,22 @@ test model-4.5 {a sweep without code 17 is an error} -body {
     list [catch {model::error_against $model $sweep} message] $message
 } -result {1 {the sweep printed no phase for code 17}}
 
+test model-4.9 {measured phases across 360 degrees are unwrapped in code order} -body {
+    set result {}
+    foreach {code phase duty} [model::unwrap {0 357.5 49.0 12 16.4 48.0 34 49.9 47.0}] {
+        lappend result $code [format %.1f $phase]
+    }
+    set result
+} -result {0 357.5 12 376.4 34 409.9}
+
+test model-4.10 {phases that fall back across 0 degrees are unwrapped too} -body {
+    set result {}
+    foreach {code phase duty} [model::unwrap {0 10.0 50.0 12 350.0 50.0}] {
+        lappend result $code [format %.1f $phase]
+    }
+    set result
+} -result {0 10.0 12 -10.0}
+
 # A stand-in for ngspice that exits cleanly but prints LOG, so the runner
 # must judge the log alone.
 proc fake_ngspice {log} {
