@@ -1,7 +1,11 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sweep step-hold datasheet-runs plots test tcltest signoff clean
+# Runs that fill every core cost more CPU time each, so the sign-off takes half
+# of them (see the note on CPU time).
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 2 ? n / 2 : n )))
+
+.PHONY: all netlists sweep step-hold duty-mismatch datasheet-runs plots test tcltest signoff clean
 
 all: sweep
 
@@ -32,6 +36,11 @@ step-hold: netlists layout
 	  done; \
 	done; exit $$status
 
+# DUTY WITH MISMATCH
+# Unmet for a known cause and not in CI; the figures go into the note on the duty cycle with mismatch.
+duty-mismatch: netlists layout
+	signoff sim signoff/distip.toml duty_core_2g0 --corner ss --samples 6 -j $(JOBS)
+
 # DATASHEET
 # Supply at the four bands, outside CI. The plots read these runs and the
 # spec folders that a whole `make signoff` leaves.
@@ -56,10 +65,6 @@ test: tcltest signoff
 
 tcltest: netlists
 	tclsh tests/all.tcl
-
-# Runs that fill every core cost more CPU time each, so the sign-off takes half
-# of them (see the note on CPU time).
-JOBS ?= $(shell n=$$(nproc); echo $$(( n > 2 ? n / 2 : n )))
 
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \

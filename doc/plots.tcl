@@ -56,6 +56,7 @@ proc gnuplot {name text} {
     puts $channel "set output '[file join $out $name.png]'"
     puts $channel "set label 99 '$run, made by $script' at screen 0.99,0.02 right font ',7'"
     puts $channel "set grid"
+    puts $channel "set bmargin 5"
     puts $channel $text
     close $channel
     exec gnuplot $path
@@ -151,10 +152,11 @@ set title 'Supply current against band, code 43, tt, 1.2 V (transistors, array e
 set xlabel 'band'
 set ylabel 'supply current (mA)'
 set xrange \[-0.5:3.5\]
-set yrange \[0:2\]
+set yrange \[0:2.5\]
+set key bottom right
 set xtics ('0, 1.00 GHz' 0, '1, 1.20 GHz' 1, '2, 1.58 GHz' 2, '3, 2.00 GHz' 3)
 plot '$work/supply.dat' using 1:3 with linespoints pointsize 1 title 'tt', \
-     1.7 with lines dashtype 2 lc rgb 'red' title 'limit 1.7 mA'
+     1.7 with lines dashtype 2 lc rgb 'red' title 'limit 1.7 mA, stated at 1.2 GHz'
 "
 
 # HD3 REDUCTION AGAINST THE OFFSET OF THE SECOND HALF
