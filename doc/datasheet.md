@@ -67,14 +67,14 @@ The crossed corners put the pin between 0.530 and 0.607 V (crossed-corner note).
 
 ### LO inputs
 
-The benches drive each LO pin from a pulse source with 40 ps edges through 50 ohm. The load of a pin is given as the charge that the source delivers from its rising edge to its falling edge, and as that charge over vdd. The block contains 20 fF of estimated route on each pin. The figures are from the supply testbench at tt, code 43, quadrant 0, in `signoff sim` with `--at band=N` on commit 1cb6fba (`make datasheet-runs`, schematic blocks with the DAC array extracted):
+The benches drive each LO pin from a pulse source with 40 ps edges through 50 ohm. The load of a pin is given as the charge that the source delivers from its rising edge to its falling edge, and as that charge over vdd. The block contains 20 fF of estimated route on each pin. The figures are from the supply testbench at tt, code 43, quadrant 0, in `signoff sim` with `--at band=N` on the circuits of commit c09ad3e (`make datasheet-runs`, schematic blocks with the DAC array extracted):
 
 | Band, LO | lo_ip charge (fC) | lo_qp charge (fC) | lo_ip load (fF) |
 |---|---|---|---|
 | 0, 1.00 GHz | 86.0 | 86.0 | 71.7 |
-| 1, 1.20 GHz | 86.1 | 86.5 | 71.8 |
-| 2, 1.58 GHz | 86.2 | 86.0 | 71.9 |
-| 3, 2.00 GHz | 86.4 | 86.0 | 72.0 |
+| 1, 1.20 GHz | 86.5 | 86.3 | 72.1 |
+| 2, 1.58 GHz | 86.0 | 86.1 | 71.7 |
+| 3, 2.00 GHz | 86.3 | 86.2 | 71.9 |
 
 The charge hardly moves with frequency, so a pin acts as a capacitance of about 72 fF.
 
@@ -122,51 +122,51 @@ Min and max are taken over the corners, bands or samples in the conditions colum
 
 | Run | What was run |
 |---|---|
-| CI f216d24 | `.ci/run` of commit f216d24 in a fresh clone |
-| CI 161dc7c | `.ci/run` of commit 161dc7c, phases as tabulated in the note on the sweep phase against held codes |
-| sim a988d89 | `signoff sim` of the testbench at tt, ss and ff on commit a988d89, as given in the notes on the bias cascodes and on the CMFB loop gain |
-| sim 1cb6fba | `signoff sim` of supply (`--at band=N`) and of headroom (tt, ss and ff, bands 0 and 3) on commit 1cb6fba, whose circuits are those of commit a988d89 |
-| sim b962e53 | `signoff sim` of duty_2g0 with `--samples 6` on commit b962e53, work tree of branch duty, with the comparator and buffer sized for matching |
-| sim 58cdc64 | `signoff sim` of model (tt with 3 samples, ss and ff without) and of sweep_1g2 at tt on commit 58cdc64, work tree of branch model |
+| CI c09ad3e | `.ci/run` of commit c09ad3e in a fresh clone |
+| sim 3efc5b5 | `signoff sim` of model at ff with 6 samples on commit 3efc5b5, after the runner unwraps measured phases |
+| sim c09ad3e | `make datasheet-runs` (supply at tt, `--at band=N`) on the circuits of commit c09ad3e |
+| sim 1cb6fba | `signoff sim` of headroom at tt, bands 0 and 3, on commit 1cb6fba, whose bias and summer are those of commit c09ad3e |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Bench, run |
 |---|---|---|---|---|---|---|---|---|
-| Largest phase step | 1.2 GHz, band 1, quadrant 0, tt, ss, ff | 1.77 | 1.77 | 1.93 | deg | at most 1.9, each corner | extracted | sweep_1g2, CI f216d24 |
-| Largest phase step | 1.0 GHz, band 0, tt | | 1.94 | | deg | at most 2.1 | extracted | sweep_1g0, CI f216d24 |
-| Largest phase step | 2.0 GHz, band 3, tt | | 2.29 | | deg | at most 2.1 | extracted | sweep_2g0, CI f216d24 |
-| Mean phase step | 1.2 GHz, band 1, tt, ss | 1.408 | 1.412 | 1.412 | deg | | extracted | sweep_1g2, codes 0 and 63, CI 161dc7c |
-| Output duty cycle | 2.0 GHz, band 3, ss, codes 0 and 43 held | 49.06 | | 49.44 | % | 47 to 53 | extracted | duty_2g0, CI f216d24 |
-| Output duty cycle with mismatch | as above, 6 samples, codes 0 and 43 | 46.61 | | 53.13 | % | 47 to 53 | extracted | duty_2g0, sim b962e53 |
-| Output duty cycle across the sweep | 1.2 GHz, band 1, tt, ss, ff, codes 0 to 63 | | | | % | | extracted | sweep_1g2, not yet recorded |
-| Supply current | 1.2 GHz, band 1, code 43, tt | | 1.12 | | mA | at most 1.7 | extracted | supply, CI f216d24 |
-| Supply current | 1.0 GHz, band 0, code 43, tt | | 0.951 | | mA | | extracted | supply, sim 1cb6fba |
-| Supply current | 1.2 GHz, band 1, code 43, tt | | 1.118 | | mA | at most 1.7 | extracted | supply, sim 1cb6fba |
-| Supply current | 1.58 GHz, band 2, code 43, tt | | 1.383 | | mA | | extracted | supply, sim 1cb6fba |
-| Supply current | 2.0 GHz, band 3, code 43, tt | | 1.677 | | mA | | extracted | supply, sim 1cb6fba |
-| Rotation error | 1.2 GHz, codes 0 and 32 of each quadrant, tt, ss, ff | 3.12 | 3.12 | 4.51 | deg | at most 6 | extracted | rotate, CI f216d24 |
-| CMFB phase margin | tt, ss, ff | 79.6 | 82.0 | 86.7 | deg | at least 45 | extracted | cmfb, sim a988d89 |
-| CMFB crossover | tt, ss, ff | 35.3 | 37.4 | 38.8 | MHz | | extracted | cmfb, sim a988d89 |
-| Start-up settling | 10 ns supply ramp, LO running, tt, ss, ff | 42.0 | 52.2 | 59.9 | ns | at most 100 | extracted | startup, sim a988d89 |
-| Headroom, switching pair | code 32, ss, ff, bands 0 and 3 | 89.1 | 134.3 | 187.7 | mV | at least 85 | extracted | headroom, sim 1cb6fba |
-| Headroom, PMOS loads | as above | 86.2 | 156.5 | 237.8 | mV | at least 85 | extracted | headroom, sim 1cb6fba |
-| Headroom, DAC unit sources | as above | 88.1 | 219.9 | 476.4 | mV | at least 50 | extracted | headroom, sim 1cb6fba |
-| Headroom, bias mirrors and cascodes | as above | 22.4 | 32.2 | 22.6 | mV | at least 50 | extracted | headroom, sim 1cb6fba |
-| Unit-current spread, sigma over mean | band 1, tt, 12 samples | 1.63 | | 2.07 | % | at most 3 | extracted with wire resistance | dac_units, CI f216d24 |
-| Largest phase step, model | 1.2 GHz, band 1, tt, ff | 1.543 | 1.562 | 1.562 | deg | | model | model, sim 58cdc64 |
-| Largest phase step with mismatch, model | 1.2 GHz, band 1, tt, 3 samples | 1.589 | | 1.603 | deg | at most 2.1, 12 samples | model | model, sim 58cdc64 |
-| HD3 reduction, model | best code near 60 degrees, 1.2 GHz, tt, ff | 40.79 | 40.79 | 48.43 | dB | | model | model, sim 58cdc64 |
-| HD3 reduction with mismatch, model | as above, tt, 3 samples | 37.46 | | 40.76 | dB | at least 30, 6 samples at each corner | model | model, sim 58cdc64 |
-| Model against transistors | 64 codes of quadrant 0, 1.2 GHz, band 1, tt | | 0.364 | | deg | at most 0.7 | model and extracted | sweep_1g2, sim 58cdc64 |
+| Largest phase step | 1.2 GHz, band 1, quadrant 0, tt, ss, ff | 1.77 | 1.77 | 1.85 | deg | at most 1.9, each corner | extracted | sweep_1g2, CI c09ad3e |
+| Largest phase step | 1.0 GHz, band 0, tt | | 1.86 | | deg | at most 2.1 | extracted | sweep_1g0, CI c09ad3e |
+| Largest phase step | 2.0 GHz, band 3, tt | | 2.06 | | deg | at most 2.1 | extracted | sweep_2g0, CI c09ad3e |
+| Mean phase step | 1.2 GHz, band 1, tt, ss, ff | 1.406 | 1.413 | 1.415 | deg | | extracted | sweep_1g2, CI c09ad3e |
+| Output duty cycle | 2.0 GHz, band 3, ss, codes 0 and 43 held | 49.19 | | 49.23 | % | 47 to 53 | extracted | duty_2g0, CI c09ad3e |
+| Output duty cycle with mismatch | as above, 6 samples, core without the decoder | 43.91 | | 51.32 | % | 47 to 53 | extracted | duty_core_2g0, CI c09ad3e |
+| Output duty cycle across the sweep | 1.2 GHz, band 1, tt, ss, ff, codes 0 to 63 | 49.59 | | 50.31 | % | | extracted | sweep_1g2, CI c09ad3e |
+| Supply current | 1.2 GHz, band 1, code 43, tt | | 1.357 | | mA | at most 1.7 | extracted | supply, CI c09ad3e |
+| Supply current | 1.0 GHz, band 0, code 43, tt | | 1.174 | | mA | | extracted | supply, sim c09ad3e |
+| Supply current | 1.58 GHz, band 2, code 43, tt | | 1.648 | | mA | | extracted | supply, sim c09ad3e |
+| Supply current | 2.0 GHz, band 3, code 43, tt | | 1.976 | | mA | | extracted | supply, sim c09ad3e |
+| LO pin charge, rising to falling edge | lo_ip and lo_qp, tt, every band | 86.0 | 86.3 | 86.5 | fC | | extracted | supply, sim c09ad3e |
+| Rotation error | 1.2 GHz, codes 0 and 32 of each quadrant, tt, ss, ff | 3.37 | 3.37 | 4.15 | deg | at most 6 | extracted | rotate, CI c09ad3e |
+| CMFB phase margin (Tian) | tt, ss, ff | 79.6 | 82.0 | 86.7 | deg | at least 45 | extracted | cmfb, CI c09ad3e |
+| CMFB crossover | tt, ss, ff | 35.3 | 37.4 | 38.8 | MHz | | extracted | cmfb, CI c09ad3e |
+| Start-up settling | 10 ns supply ramp, LO running, tt, ss, ff | 42.0 | 51.3 | 65.7 | ns | at most 100 | extracted | startup, CI c09ad3e |
+| Headroom, switching pair | code 32, ss, ff, bands 0 and 3 | 89.1 | 134.3 | 187.7 | mV | at least 85 | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
+| Headroom, PMOS loads | as above | 86.2 | 156.5 | 237.8 | mV | at least 85 | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
+| Headroom, DAC unit sources | as above | 88.1 | 219.9 | 476.4 | mV | at least 50 | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
+| Headroom, bias mirrors and cascodes | as above | 22.4 | 32.2 | 22.6 | mV | at least 50 | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
+| iref pin voltage | 20 uA, ss, ff | 0.530 | 0.570 | 0.612 | V | | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
+| Unit-current spread, sigma over mean | band 1, tt, 12 samples | 1.63 | | 2.07 | % | at most 3 | extracted with wire resistance | dac_units, CI c09ad3e |
+| Largest phase step, model | 1.2 GHz, band 1, tt, nominal | | 1.64 | | deg | at most 1.9 (own row) | model | model, CI c09ad3e |
+| Largest phase step with mismatch, model | 1.2 GHz, band 1, tt, 12 samples | 1.60 | | 1.73 | deg | at most 2.1 | model | model, CI c09ad3e |
+| HD3 reduction, model | best code near 60 degrees, 1.2 GHz, tt, nominal | | 39.5 | | dB | | model | model, CI c09ad3e |
+| HD3 reduction with mismatch, model | as above, 6 samples at tt and ss | 23.3 | | 61.5 | dB | at least 30 | model | model, CI c09ad3e |
+| HD3 reduction with mismatch, model | as above, 6 samples at ff | 32.7 | | 50.5 | dB | at least 30 | model | model, sim 3efc5b5 |
+| Model against transistors | 64 codes of quadrant 0, 1.2 GHz, band 1, tt | | 0.69 | | deg | at most 0.7 | model and extracted | sweep_1g2, CI c09ad3e |
 
 Notes on the table:
 
 - The mean step is the phase change from code 0 to code 63 over 63 codes, against a nominal 1.406 degrees.
-- The rows of CI f216d24 predate the bias change of commit a988d89. The supply current at 1.2 GHz moved by 0.002 mA between the two.
-- The supply current is specified at 1.2 GHz only. It grows with the band, because the DAC current follows the band and the switching current follows the LO frequency, and at 2.0 GHz it is 1.677 mA.
-- The headroom rows are specified at ss and ff. The bias row is not met at any corner, and its typical figure is larger than its maximum because tt has more margin than both ss and ff.
-- The duty cycle with mismatch comes from a comparator and buffer with larger devices and twice the first-stage current, which the other rows do not have yet. That run's nominal duty was 50.40 and 50.38 % at codes 0 and 43.
-- The model rows at ss are left out. The model reads code 0 there before the core has settled, so its ss figures (1.867 degrees and 35.80 dB) are not valid (note on the model's block run at the slow corner).
-- The specification also sets stretch rows of 1.6 degrees at 1.2 GHz and 33 dB of HD3 reduction. They gate nothing.
+- The supply current is specified at 1.2 GHz only. It grows with the band, because the DAC current follows the band and the switching current follows the LO frequency, and at 2.0 GHz it is 1.976 mA.
+- The LO pin charge over vdd is a load of about 72 fF on each LO pin, the 20 fF wire estimate of the top level included.
+- The headroom rows are specified at ss and ff, and the typical figures come from a run at tt. The bias row is not met at any corner, and its typical figure is larger than its maximum because tt has more margin than ss and ff.
+- The HD3 reduction with mismatch misses in one sample at tt (29.86 dB) and two at ss (23.35 and 28.13 dB), whose halves run at unequal duty away from 50 %. At ss the model's block run also reads code 0 before it settles, so its ss law leans (note on the model's block run at the slow corner).
+- The ff figures of the model in CI c09ad3e were wrong in two samples, whose measured phases crossed 360 degrees. They come from sim 3efc5b5, after the fix.
+- The specification also sets stretch rows of 1.6 degrees at 1.2 GHz and 33 dB of HD3 reduction. Neither is reached, and they gate nothing.
 
 ## Plots
 
@@ -230,12 +230,11 @@ A code change while the LO runs leaves a differential offset on the summing node
 
 These stand as open items of the sign-off, each with its best figure:
 
-- The largest step at 1.2 GHz is 1.93 degrees at ff (code 7) against 1.9. It is met at tt (1.77) and ss (1.82). Five recorded attempts on the array's gate lines and the comparator first stage did not bring ff under the limit.
-- The largest step at 2.0 GHz is 2.29 degrees at tt (code 29) against 2.1, after three recorded attempts. The largest steps sit in the bow of the static law at codes 20 to 29.
+- HD3 reduction with mismatch misses in one sample of six at tt (29.86 dB) and two at ss (23.35 and 28.13 dB) against 30 dB, and is met at ff. The cause is the duty error below.
+- The duty cycle with mismatch at 2.0 GHz and ss misses in 5 of 12 figures of six samples (43.91 to 51.32 %, core without the decoder, CI c09ad3e). Sizing halved the spread of the comparator and buffer, and the rest needs a duty-correction loop, a change of the architecture that is reviewed (Design review, Review of a duty-correction loop) and not built. The row runs with `make duty-mismatch`, outside CI.
 - The code-step rows of the project ask 0.14 degree two cycles after a step from 0 to 43 and from 63 to 0. The best figures are those of the section above. Their benches run outside CI with `make step-hold`.
 - The bias mirrors and cascodes keep 22.4 mV at ff and 22.6 mV at ss against the 50 mV of their row. Each bias device is in saturation, but each cascoded diode shares about 55 mV between two devices at ff, and a change of topology is needed (note on the bias cascodes).
 - The sweep lags the settled phase by up to 0.55 degree at tt and 0.71 at ss against the aim of 0.14 degree for the code-change path, after three recorded attempts.
 - With fast devices at 85 °C and 1.08 V, a crossing outside the locked corners, the switching pair keeps 82.3 mV against 85 (schematic, crossed-corner note).
-- With mismatch, 2 of 6 samples miss the duty cycle at 2.0 GHz and ss (53.13 % and 46.61 %, both at code 43, sim b962e53). Sizing took the spread of the comparator and buffer from 5.7 to 2.1 % rms, and the rest needs a structure that measures and cancels the offset (note on the duty cycle with mismatch).
-- The model was run with 3 samples at tt, against the 12 samples of the step row and the 6 samples at each corner of the HD3 row. Its figures at ss are not valid yet, and HD3 with mismatch at ss and ff has not been run.
-- A whole CI run took 49.7 minutes of wall time and 334 CPU minutes on commit f216d24, against the 150 CPU minutes of the DISTIP architecture (Budgets). A later run of commit e5dcdb4 took 180 CPU minutes (Design review, Review of the corners work, finding M7).
+- The model's block run reads code 0 before it settles at ss, so the model's ss law leans.
+- A whole CI run took 187 minutes of user CPU time (CI c09ad3e), against the 150 minutes of the DISTIP architecture (Budgets).
