@@ -5,6 +5,45 @@ Each bench run is one ngspice run on one thread, or for the model and the
 `.ci/run` must stay within 150 minutes of user CPU time, because a machine of
 this project's kind may have two cores and CI's limit is 120 minutes.
 
+## CI run of commit c09ad3e
+
+This is the present CI, less the duty row with mismatch, which left CI after
+this run. `.ci/run` ran in a fresh clone with an empty HOME on an otherwise
+idle machine of 8 cores, with `signoff run` on 4 of them. It took 50.4
+minutes of wall time and 187.0 minutes of user CPU time, against 150.
+
+| Bench | Runs | CPU time (s) |
+|---|---|---|
+| sweep_1g2, with the model | 3 | 2708 |
+| model | 25 | 2367 |
+| startup | 3 | 1291 |
+| rotate | 3 | 1090 |
+| duty_core_2g0 (now outside CI) | 6 | 699 |
+| sweep_1g0 | 1 | 632 |
+| cmfb_step | 3 | 580 |
+| sweep_2g0 | 1 | 516 |
+| duty_2g0 | 1 | 298 |
+| supply | 1 | 185 |
+| cmfb, headroom | 7 | 46 |
+
+The runs add up to 174 minutes. The planted faults took 80 s of wall time,
+the array's own configuration about 3 minutes and the tcltest cases about
+1.5 minutes. Without the duty row with mismatch the same run would take about
+175 minutes, which was not measured. That is still over 150, and the reasons
+are:
+
+- The model rows need 25 runs of `model`, each about 95 CPU seconds against
+  the 72 planned. A shorter block run moved the figures more than it saved
+  (real-number model note, CPU time).
+- sweep_1g2 runs the model beside its sweep at every corner.
+- Start-up and rotation at three corners take 40 minutes together.
+
+Against the run of commit 40a36dd the same benches took 10 to 30 % less CPU
+time each with four runs at a time than with eight (startup 1291 s against
+1906, rotate 1090 against 1332, cmfb_step 580 against 701), and the model
+runs took more (2367 s for 25 working runs against 2019 s with six failing
+early).
+
 ## CI run of commit 40a36dd
 
 This run had the model (25 runs of `model`, and one in each sweep_1g2 run),
