@@ -38,8 +38,8 @@ are:
 - sweep_1g2 runs the model beside its sweep at every corner.
 - Start-up and rotation at three corners take 40 minutes together.
 
-Against the run of commit 40a36dd the same benches took 10 to 30 % less CPU
-time each with four runs at a time than with eight (startup 1291 s against
+Against the run of commit 40a36dd the same benches took less CPU
+time each with four runs at a time than with eight, 17 to 32 % (startup 1291 s against
 1906, rotate 1090 against 1332, cmfb_step 580 against 701), and the model
 runs took more (2367 s for 25 working runs against 2019 s with six failing
 early).
