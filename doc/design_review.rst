@@ -278,7 +278,8 @@ did about them:
        needs a loop that measures the output duty, a change of the
        architecture that is not built (note on the duty cycle with
        mismatch).
-     - duty_2g0_mismatch (pending), duty_2g0
+     - duty_2g0_mismatch with `make duty-mismatch` (pending), duty_2g0,
+       hd3_reduction (pending)
    * - M2. In the bias block at ss the copy cascode xmnc1 has 13 mV across
        it and sits in triode. The rhigh drops meant as 0.2 V are 0.16 to
        0.32 V over the corners, so every bias current is about 7 % low at
@@ -324,10 +325,12 @@ did about them:
      - none yet
    * - M7. The whole CI took 180 CPU minutes, against 150.
      - serious
-     - KLU, and the two out-of-reach code-step rows moved to `make
-       step-hold` (note on the residue of a large code step). The CPU time
-       of the present CI is in the note on CPU time.
-     - the CPU-time note
+     - KLU, the two out-of-reach code-step rows moved to `make step-hold`
+       (note on the residue of a large code step), the sign-off on half of
+       the cores, and the duty row with mismatch moved to `make
+       duty-mismatch`. With the model the CI run of commit c09ad3e still took
+       187 CPU minutes (note on CPU time).
+     - the CPU-time note; ci_time (pending)
 
 Review of a duty-correction loop
 --------------------------------

@@ -210,3 +210,11 @@ and 43. Leaving out the decoder changes the order of the mismatch draws, so
 these are other samples than those of duty_2g0 above, not the same ones
 without the decoder. The specification's row stays on duty_2g0, with the
 decoder.
+
+In the CI run of commit c09ad3e the six samples of duty_core_2g0 read 49.21
+and 46.21 %, 50.64 and 50.36 %, 44.95 and 43.91 %, 46.68 and 45.87 %, 49.98
+and 51.32 %, and 49.39 and 51.11 % at codes 0 and 43, so 5 of 12 figures miss.
+The row then left CI for `make duty-mismatch`, because it misses for the cause
+above and CI was over its CPU time. The same duty error costs HD3 reduction in
+the model (real-number model note), and the loop that would mend both was
+reviewed (design review, duty-correction loop) and not built.
