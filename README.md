@@ -123,6 +123,7 @@ Other targets and commands, outside CI:
 | Command | What it runs |
 |---|---|
 | `make step-hold` | the code-step benches at tt, ss and ff (out of reach, see signoff/pending) |
+| `make duty-mismatch` | the duty at 2.0 GHz and ss with six mismatch samples (unmet, see signoff/pending) |
 | `make datasheet-runs` | the supply bench at the four bands, for the datasheet |
 | `make plots RUN='...'` | the datasheet plots from the last whole sign-off run and the supply runs |
 | `tclsh benches/crossed.tcl BENCH CORNER` | a bench outside the locked corners |

@@ -39,6 +39,11 @@ up to 0.61 degree (code 6), and linear interpolation through the same codes by
 carry read errors of 0.1 to 0.4 degree. The model therefore interpolates
 linearly.
 
+The measurement reads each phase in 0 to 360 degrees. At ff the law crosses
+360 degrees between codes 0 and 12, so the runner unwraps the measured codes
+in order, each within half a turn of the one before. Without it two ff samples
+of the CI run of commit c09ad3e read a largest step of 28.46 degrees.
+
 ## HD3 prediction
 
 Two behavioural SCPA halves of equal amplitude follow their LO, each high for
