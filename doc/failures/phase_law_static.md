@@ -7,7 +7,7 @@ the smallest at 0.79 (codes 63 to 64). The law bulges by up to 4.4 degrees
 near code 48, so the low codes step fast and the top codes slowly.
 
 We measured it with the testbench `law_1g2` (`benches/law_1g2.sp`, post
-script `benches/law.tcl`). It simulates the core without the decoder, ties
+script `measure/law.tcl`). It simulates the core without the decoder, ties
 every steering gate to one of two kit inverters through the code parameter,
 and holds each of codes 0, 1, 2, 4, 8, 16, 24, 32, 40, 43, 48, 56, 60, 62
 and 63, and code 0 of the next quadrant as code 64, for 40 ns from its own
