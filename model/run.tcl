@@ -69,6 +69,17 @@ proc model::ngspice {folder deck} {
     return $text
 }
 
+# Runs a deck from its own folder, where it writes its waves, and comes back.
+proc model::ngspice_in {folder deck} {
+    set here [pwd]
+    cd $folder
+    set status [catch {ngspice $folder $deck} message options]
+    cd $here
+    if {$status} {
+        return -options $options $message
+    }
+}
+
 proc model::deck_head {title header netlist} {
     return "$title\n.include $header\n.include $netlist\n"
 }
@@ -187,13 +198,7 @@ proc model::core_run {folder header netlist} {
     set deck [file join $folder core.sp]
     write_file $deck $text
     write_file [file join $folder schedule.txt] $plan
-    set here [pwd]
-    cd $folder
-    set status [catch {ngspice $folder $deck} message options]
-    cd $here
-    if {$status} {
-        return -options $options $message
-    }
+    ngspice_in $folder $deck
 
     set results [phase::measure [phase::read_waves [file join $folder waves.txt]] \
         [phase::read_schedule [file join $folder schedule.txt]]]
@@ -312,13 +317,7 @@ proc model::sweep {folder header netlist deck} {
     append body [absolute_includes [join [lrange $lines 1 end] \n]]
     set path [file join $folder run.sp]
     write_file $path $body
-    set here [pwd]
-    cd $folder
-    set status [catch {ngspice $folder $path} message options]
-    cd $here
-    if {$status} {
-        return -options $options $message
-    }
+    ngspice_in $folder $path
     if {[catch {exec [info nameofexecutable] [file join $root measure sweep.tcl] $folder \
             --table [file join $folder sweep.csv] 2>@1} output]} {
         error "measure/sweep.tcl failed: $output"
