@@ -10,7 +10,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 2 ? n / 2 : n )))
 all: sweep
 
 # GENERATED NETLISTS
-netlists: circuits/distip_dac.spice circuits/distip_decoder.spice benches/dac_steering.spice benches/static_steering.spice
+netlists: circuits/distip_dac.spice circuits/distip_decoder.spice benches/dac_steering.spice benches/static_steering.spice benches/static_steering_32.spice
 
 circuits/distip_dac.spice: circuits/gen_dac.tcl
 	tclsh $<
@@ -18,7 +18,7 @@ circuits/distip_dac.spice: circuits/gen_dac.tcl
 circuits/distip_decoder.spice: circuits/gen_decoder.tcl
 	tclsh $<
 
-benches/dac_steering.spice benches/static_steering.spice: benches/gen_steering.tcl
+benches/dac_steering.spice benches/static_steering.spice benches/static_steering_32.spice: benches/gen_steering.tcl
 	tclsh $<
 
 # MAIN JOB

@@ -1,36 +1,33 @@
-DISTIP common-mode current step with the LO running, code 32, 1.2 GHz, band 1
-.include circuits/distip.spice
+DISTIP core without the decoder, common-mode current step with the LO running, code 32, 1.2 GHz, band 1
 .include benches/lo_driver.spice
 
 .param freq=1.2e9 per={1/freq}
 .param bandbit0=1 bandbit1=0
-.param rampfrom=1
 .param hold=15n
 .param after=30n
 .param step=15u
+* The decoder is left out, because at a static code its outputs sit at the
+* rails and its devices would double the CPU time of the three corners.
 .csparam per={per}
 .csparam hold={hold}
 .csparam after={after}
-.include benches/drive.spice
+.include model/core.spice
 
-* CODE 32, QUADRANT 0
-xi0 code0 vdrv vdrv 0 sg13g2_inv_1
-xi1 code1 vdrv vdrv 0 sg13g2_inv_1
-xi2 code2 vdrv vdrv 0 sg13g2_inv_1
-xi3 code3 vdrv vdrv 0 sg13g2_inv_1
-xi4 code4 vdrv vdrv 0 sg13g2_inv_1
-xi5 code5 0 vdrv 0 sg13g2_inv_1
-xq0 quad0 vdrv vdrv 0 sg13g2_inv_1
-xq1 quad1 vdrv vdrv 0 sg13g2_inv_1
+* STEERING, CODE 32
+vsaon sgaon 0 {vdd}
+vsbon sgbon 0 0
+vsaoff sgaoff 0 0
+vsboff sgboff 0 {vdd}
+.include benches/static_steering_32.spice
 
 * COMMON-MODE STEP
 * About 10 % more sink current on both summing nodes, as a band or supply step would give.
-istepp xdut.sp 0 pulse(0 {step} {hold} 100p 100p 1 2)
-istepn xdut.sn 0 pulse(0 {step} {hold} 100p 100p 1 2)
+istepp sp 0 pulse(0 {step} {hold} 100p 100p 1 2)
+istepn sn 0 pulse(0 {step} {hold} 100p 100p 1 2)
 
 .control
 set num_threads=1
-save v(xdut.sp) v(xdut.sn) v(lo_ip)
+save v(sp) v(sn) v(lo_ip)
 let stop = hold + after
 tran 10p $&stop
 
@@ -42,9 +39,9 @@ let moments = vector(cycles)
 let k = 0
 while k < cycles
   let moment = (k + 1)*per
-  meas tran sample find v(xdut.sp) at=$&moment
+  meas tran sample find v(sp) at=$&moment
   let upper = sample
-  meas tran sample find v(xdut.sn) at=$&moment
+  meas tran sample find v(sn) at=$&moment
   let common[k] = (upper + sample)/2
   let moments[k] = moment
   let k = k + 1

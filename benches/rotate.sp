@@ -5,7 +5,7 @@ DISTIP rotation through the four quadrants at 1.2 GHz, band 1
 .param freq=1.2e9 per={1/freq}
 .param bandbit0=1 bandbit1=0
 .param rampfrom=1
-.param hold=30n
+.param hold=20n
 .param lead=440p
 .param target={3*per/8+130p}
 .csparam target={target}

@@ -5,7 +5,7 @@ DISTIP code sweep of quadrant 0 at 2.0 GHz, band 3
 .param freq=2.0e9 per={1/freq}
 .param bandbit0=1 bandbit1=1
 .param rampfrom=1
-.param hold=40n
+.param hold=30n
 .csparam per={per}
 .csparam hold={hold}
 .csparam supply={vdd}

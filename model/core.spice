@@ -37,10 +37,17 @@ vlo_ip lo_ip_s 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
 vlo_qp lo_qp_s 0 pulse(0 {vdd} {per/4} 40p 40p {per/2-40p} {per})
 vlo_in lo_in_s 0 pulse(0 {vdd} {per/2} 40p 40p {per/2-40p} {per})
 vlo_qn lo_qn_s 0 pulse(0 {vdd} {3*per/4} 40p 40p {per/2-40p} {per})
-rlo_ip lo_ip_s lo_ip 50
-rlo_qp lo_qp_s lo_qp 50
-rlo_in lo_in_s lo_in 50
-rlo_qn lo_qn_s lo_qn 50
+* Every LO phase starts high and falls to its wave in the first 40 ps, so
+* the switching pairs share their currents at the operating point (note on the
+* operating point of the benches).
+vhi_ip lo_ip_h lo_ip_s pwl(0 {vdd} 40p 0)
+vhi_qp lo_qp_h lo_qp_s pwl(0 {vdd} 40p 0)
+vhi_in lo_in_h lo_in_s pwl(0 {vdd} 40p 0)
+vhi_qn lo_qn_h lo_qn_s pwl(0 {vdd} 40p 0)
+rlo_ip lo_ip_h lo_ip 50
+rlo_qp lo_qp_h lo_qp 50
+rlo_in lo_in_h lo_in 50
+rlo_qn lo_qn_h lo_qn 50
 
 * LOAD
 xload out lo_out vdd_load vss lo_driver

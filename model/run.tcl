@@ -9,13 +9,13 @@ namespace eval model {
 
     # Codes read in the block run, in the order they are reached, each with
     # the cycles it is held, read in its last cycle. Code 0 is held from the
-    # operating point until its phase is within about 0.05 degree of settled at
-    # tt, and reads low at ss (note on the model's block run at the slow
-    # corner). A step up from code 0 overshoots by about
+    # operating point with every LO phase high, and reads within 0.03 degree
+    # of settled at tt, ss and ff in its 24th cycle (note on the model's block
+    # run at the slow corner). A step up from code 0 overshoots by about
     # 0.45 degree and decays over some ten cycles, so code 12 is held longer.
     # Code 63 settles slowly after a step and is held longer too.
     variable schedule {
-        0 28  12 8  34 4  40 4  46 4  54 4  63 6
+        0 24  12 8  34 4  40 4  46 4  54 4  63 6
     }
 
     # Steering edges start this long after the lo_ip source edge, so the units

@@ -79,11 +79,10 @@ operating point that source stepping cannot find.
 The core is the bias, the DAC (drawn and extracted), both integrators, the
 summer, the comparator and the buffer into the PA LO driver, driven by the LO
 through 50 ohm with 40 ps edges as in the other benches. The decoder is left
-out. The LO starts from the operating point with every phase low, as in the
-other benches. A start with every phase high settles code 0 within about 20
-cycles at every corner but loses the operating point with mismatch at ss, so
-it was taken out, and code 0 reads low at ss (note on the model's block run
-at the slow corner). Each steering gate is driven through 1 kohm from a source per code
+out. Every LO phase is held high at the operating point and falls to its wave in
+the first 40 ps, as in the other benches, so code 0 settles within 0.03
+degree in 23 cycles at tt, ss and ff (note on the operating point of the
+benches). Each steering gate is driven through 1 kohm from a source per code
 change with 40 ps edges. The steering edges start 117 ps after the lo_ip
 source edge, so the units move close to where the decoder moves them in the
 sweeps (106 to 131 ps after lo_ip at the core, note on the sweep phase
@@ -94,7 +93,7 @@ the measured codes. Each code is read in the last cycle of its hold:
 
 | Code | 0 | 12 | 34 | 40 | 46 | 54 | 63 |
 |---|---|---|---|---|---|---|---|
-| Cycles held | 28 | 8 | 4 | 4 | 4 | 4 | 6 |
+| Cycles held | 24 | 8 | 4 | 4 | 4 | 4 | 6 |
 
 Twenty codes held from their own operating points would cost about twenty
 times the settling of one, so we measured how fast the core settles before
@@ -109,8 +108,9 @@ model, with the schematic blocks and the extracted array:
   with lo_in and lo_qn high, did not shorten the settling (66.84 and 66.69
   degrees at cycles 15 and 16 against 66.80). At ss this start left code 0
   3.2 degrees low after 28 cycles, and the start with every LO phase high
-  replaced it (note on the model's block run at the slow corner, where the
-  settling of code 0 from each start is tabled at tt, ss and ff).
+  replaced it (notes on the model's block run at the slow corner and on the
+  operating point of the benches, where the settling of code 0 from each
+  start is tabled at tt, ss and ff).
 - A step up from code 0 overshoots. Counting the cycle in which the units
   move as the first, code 12 reads 88.66 degrees in the fourth and fifth
   cycles, 88.36 in the eighth and 88.22 in the tenth. The held law puts it

@@ -134,3 +134,17 @@ code 0 held 28 cycles as before, and its ss law leans as described at the top
 of this note. The item stays in the pending list. A start that converges with
 mismatch (for example a short high phase in the transient after a low
 operating point) has not been tried.
+
+## Fix restored
+
+The failure with mismatch was the KLU solver's, not the start's. From the
+high start KLU reported a singular matrix and no operating point for every ss
+sample tried, and Sparse found each one directly (note on the operating point
+of the benches). With Sparse in every bench the high start is back, and code 0
+is held for 24 cycles, read in cycle 23, within 0.03 degree of settled at tt,
+ss and ff. `signoff sim signoff/distip.toml model --corner tt,ss,ff --samples
+0` (work tree of commit e53945b with these changes, schematic blocks and the
+extracted array) gave largest steps of 1.6378 degrees at tt (code 35), 1.5304
+at ss (code 36) and 1.5791 at ff (code 35), against 1.6374, 1.93 (leaning)
+and 1.5846 from the low start, and HD3 reductions of 38.0, 44.6 and 33.3 dB.
+Six ss samples found their operating points and ran.

@@ -1,0 +1,73 @@
+# Operating point of the benches
+
+Every bench starts its transient from a DC operating point, and the LO
+sources give that point its LO levels. With every LO phase low at time zero,
+the restoring inverters hold both gates of every switching pair low, so the
+pairs carry no current at the operating point. The summing nodes then start
+far from their running common mode (1.04 and 0.79 V at ss against 0.755 V),
+the CMFB output sits near its limit and the self-biased comparator is biased
+for the wrong input levels. The core recovers through the CMFB loop, the
+comparator's 40 and 100 kohm bias resistors and, at ff, the bias line vbn.
+The sweeps therefore held their first code for 40 to 60 ns, and the model's
+block run read code 0 several degrees low at ss (note on the model's block run
+at the slow corner).
+
+## Runs
+
+Scratch runs of the core without the decoder (the model's core, schematic
+blocks with the DAC array extracted, code 0 held for 60 ns, work tree of
+commit e53945b), phase of out read in each cycle at vdd/2 against its settled
+value (degrees):
+
+| Start | Corner | Cycle 12 | Cycle 16 | Cycle 22 | Cycle 28 | Cycle 36 | Cycle 44 |
+|---|---|---|---|---|---|---|---|
+| LO phases low | tt | -1.31 | -3.18 | -0.57 | +0.04 | -0.03 | -0.04 |
+| LO phases low | ss | no pulses | +9.19 | -7.40 | -3.63 | 0.00 | +0.14 |
+| LO phases low | ff | -3.94 | -2.05 | -0.85 | -0.48 | -0.25 | -0.13 |
+| LO phases high | tt | +0.79 | +0.10 | -0.03 | -0.01 | 0.00 | 0.00 |
+| LO phases high | ss | +2.70 | +0.88 | +0.03 | -0.08 | -0.02 | 0.00 |
+| LO phases high | ff | +0.15 | +0.06 | +0.02 | +0.01 | +0.01 | 0.00 |
+
+Both starts end at the same phase (326.79 and 326.80 degrees at tt, 62.61 at
+ss, 272.38 and 272.40 at ff). With every phase high, both devices of every
+pair conduct with full gate drive and split the current evenly, so the core
+starts near its running state. A transient that starts low and drives every
+phase high for the first 4 or 8 cycles does not help, because the slow nodes
+have no time to move in those cycles.
+
+The whole interpolator with the decoder (hold_1g2 at code 0 with the inner
+nodes saved, `signoff sim ... --at code=0` at tt, ss and ff) settles the same
+way from the high start, within 0.03 degree from cycle 21.
+
+## Solver
+
+From the high start KLU found no operating point with mismatch at ss. Every
+kind of stepping failed and ngspice reported a singular matrix at the internal
+node of a CMFB sense resistor. That failed for three samples of three on the
+core and two of three on the whole interpolator (scratch op runs at ss, seeds
+1 to 3). Sparse found the same points directly, without stepping, and found
+the operating point of every sample that the rows use on the core (tt seeds
+1 to 12, ss and ff seeds 1 to 6). A 15 ns transient of the whole interpolator
+at ss took the same 2037 time points and 6885 iterations with either solver,
+in 97.1 CPU seconds with KLU (whose operating point needed 2946 iterations)
+and 89.8 with Sparse, two runs side by side. Sparse therefore replaces KLU in
+every bench.
+
+## Fix
+
+- Every LO source of the benches and of the model's core has a second source
+  in series that holds it high at the operating point and falls to zero in
+  the first 40 ps. The start-up bench, whose supply ramps from zero, keeps the
+  low start.
+- The sweeps hold their first code for 30 ns and the rotation bench for 20 ns.
+  Against the previous holds (60 ns at 1.2 GHz, 40 ns at 1.0 and 2.0 GHz, low
+  start) the 64 phases of each sweep moved by at most 0.07 degree and the steps
+  by at most 0.06 (sweep_1g0 and sweep_2g0 at tt, sweep_1g2 at tt, ss and ff,
+  against the CI run of commit 4bf335a). The largest steps read 1.8598 against
+  1.8629 degrees at 1.0 GHz, 2.0478 against 2.0623 at 2.0 GHz, and 1.7683,
+  1.8004 and 1.8514 against 1.7683, 1.7997 and 1.8536 at 1.2 GHz.
+- The model holds code 0 for 24 cycles instead of 28 and no longer leans at
+  ss.
+- The common-mode step bench runs on the core without the decoder. Its reading
+  before the step is now settled, so the lasting shift reads -31.8 mV at tt
+  against -15.8 mV from the low start, which was still moving at 15 ns.
