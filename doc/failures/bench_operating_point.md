@@ -51,7 +51,16 @@ the operating point of every sample that the rows use on the core (tt seeds
 at ss took the same 2037 time points and 6885 iterations with either solver,
 in 97.1 CPU seconds with KLU (whose operating point needed 2946 iterations)
 and 89.8 with Sparse, two runs side by side. Sparse therefore replaces KLU in
-every bench.
+every bench of the interpolator.
+
+The array's own configuration goes the other way. Its DC sweep of the unit
+currents runs on the array extracted with wire resistance (about 9000
+resistors), where the solver rather than the devices sets the time. KLU ran
+sample 1 at tt in 18.1 CPU seconds against 39.3 with Sparse, with the same
+spread (1.9648 against 1.9646 %), and the whole configuration (`signoff run
+-j 2 signoff/distip_dac.toml`) took 3.3 CPU minutes against 10.0, with the
+same spread over the 12 samples (1.63 to 2.07 %). That configuration now uses
+KLU.
 
 ## Fix
 
@@ -66,6 +75,11 @@ every bench.
   against the CI run of commit 4bf335a). The largest steps read 1.8598 against
   1.8629 degrees at 1.0 GHz, 2.0478 against 2.0623 at 2.0 GHz, and 1.7683,
   1.8004 and 1.8514 against 1.7683, 1.7997 and 1.8536 at 1.2 GHz.
+- The rotation error read 3.32, 4.33 and 3.79 degrees at tt, ss and ff
+  against 3.37, 4.15 and 3.96 from the 30 ns low start (`signoff sim
+  signoff/distip.toml rotate --corner tt,ss,ff`). Its first point is read in
+  cycle 32, where the low start was still 0.1 to 0.2 degree from settled at ss
+  and ff.
 - The model holds code 0 for 24 cycles instead of 28 and no longer leans at
   ss.
 - The common-mode step bench runs on the core without the decoder. Its reading
