@@ -311,9 +311,14 @@ did about them:
        the phase difference of codes 0 and 43 moves 0.02 degree against
        5 ps, and reltol=1e-4 moves it 0.05 at 2.2 times the CPU time.
      - minor
-     - No change to the step. KLU replaces the Sparse solver for every
-       bench, which gave the same figures about 19 % faster (sweep_1g2 at
-       tt, 1.7696 degrees with KLU against 1.770 without).
+     - No change to the step. KLU first replaced the Sparse solver for
+       every bench, which gave the same figures about 19 % faster (sweep_1g2
+       at tt, 1.7696 degrees with KLU against 1.770 without). Once the
+       benches started with every LO phase high, KLU lost the operating point
+       with mismatch at ss, and a side-by-side run took the same time points
+       with either solver, so the interpolator's benches are back on Sparse.
+       The array's own configuration keeps KLU, which halves its time (note
+       on the operating point of the benches).
      - every bench
    * - M6. A sweep in another band and quadrant gave a largest step of 1.82
        to 1.91 degrees over the corners, a non-monotonic code at one corner
