@@ -83,5 +83,7 @@ KLU.
 - The model holds code 0 for 24 cycles instead of 28 and no longer leans at
   ss.
 - The common-mode step bench runs on the core without the decoder. Its reading
-  before the step is now settled, so the lasting shift reads -31.8 mV at tt
-  against -15.8 mV from the low start, which was still moving at 15 ns.
+  before the step is now settled, so the lasting shift reads -28.8 mV at ss
+  against -15.8 mV from the low start, which was still moving at 15 ns (tt
+  -31.8 against -35.3, ff -34.0 against -39.2, `signoff sim
+  signoff/distip.toml cmfb_step --corner tt,ss,ff`).
