@@ -1,4 +1,4 @@
-.subckt distip_comparator sp sn ibc cmp vdd vss
+.subckt distip_comparator sp sn ibc cmp gaten_sp gaten_sn vdd vss
 * BIAS
 xmbias ibc ibc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 5 uA gives about 0.1 V overdrive at ss
 xcbias ibc vss cap_cmim w=6u l=6u ; holds ibc against kick from the first-stage gates
