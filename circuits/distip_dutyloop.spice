@@ -9,38 +9,40 @@ xcvbp vbp vdd cap_cmim w=4u l=4u
 * DUTY SENSE
 * out is low-passed in two sections and divided to 0.4 vdd at 50 %, and the
 * reference divides vdd to 0.4 vdd with the same resistor type, so the set
-* point is a ratio of equal units in each divider. The reference units are 10
-* kohm, because the pair kicks ref when out starts and a 3.5 ns node held the
-* error for longer than the loop could wait.
-xrs1 out avg1 vss rhigh w=0.5u l=12u
-xrs2 avg1 avg2 vss rhigh w=0.5u l=12u
-xrs3 avg2 sense3 vss rhigh w=0.5u l=12u
-xrs4 sense3 sense4 vss rhigh w=0.5u l=12u
-xrs5 sense4 sense5 vss rhigh w=0.5u l=12u
-xrs6 sense5 sense6 vss rhigh w=0.5u l=12u
-xrs7 sense6 sense7 vss rhigh w=0.5u l=12u
-xrs8 sense7 sense8 vss rhigh w=0.5u l=12u
-xrs9 sense8 sense9 vss rhigh w=0.5u l=12u
-xrs10 sense9 vss vss rhigh w=0.5u l=12u
-xcs1 avg1 vss cap_cmim w=2.6u l=2.6u ; 10 fF, the pair gate is the second section's capacitor
-xrr1 vdd ref1 vss rhigh w=1u l=6u
-xrr2 ref1 ref2 vss rhigh w=1u l=6u
-xrr3 ref2 ref3 vss rhigh w=1u l=6u
-xrr4 ref3 ref4 vss rhigh w=1u l=6u
-xrr5 ref4 ref5 vss rhigh w=1u l=6u
-xrr6 ref5 ref vss rhigh w=1u l=6u
-xrr7 ref ref7 vss rhigh w=1u l=6u
-xrr8 ref7 ref8 vss rhigh w=1u l=6u
-xrr9 ref8 ref9 vss rhigh w=1u l=6u
-xrr10 ref9 vss vss rhigh w=1u l=6u
+* point is a ratio of equal units in each divider. The kit gives rhigh 5 % of
+* sheet mismatch per um2 and 10 nm of width, so the units are wide. The units
+* are 10 kohm or less, because the divider strings carry about 3 fF a unit to
+* the substrate, and 40 kohm units made a 4 ns tail that the loop took as a
+* duty error when it started.
+xrs1 out avg1 vss rhigh w=1u l=6u
+xrs2 avg1 avg2 vss rhigh w=1u l=6u
+xrs3 avg2 sense3 vss rhigh w=1u l=6u
+xrs4 sense3 sense4 vss rhigh w=1u l=6u
+xrs5 sense4 sense5 vss rhigh w=1u l=6u
+xrs6 sense5 sense6 vss rhigh w=1u l=6u
+xrs7 sense6 sense7 vss rhigh w=1u l=6u
+xrs8 sense7 sense8 vss rhigh w=1u l=6u
+xrs9 sense8 sense9 vss rhigh w=1u l=6u
+xrs10 sense9 vss vss rhigh w=1u l=6u
+xcs1 avg1 vss cap_cmim w=7u l=7u ; 75 fF, and the pair gate on avg2, two poles near 250 MHz
+xrr1 vdd ref1 vss rhigh w=2u l=15u
+xrr2 ref1 ref2 vss rhigh w=2u l=15u
+xrr3 ref2 ref3 vss rhigh w=2u l=15u
+xrr4 ref3 ref4 vss rhigh w=2u l=15u
+xrr5 ref4 ref5 vss rhigh w=2u l=15u
+xrr6 ref5 ref vss rhigh w=2u l=15u
+xrr7 ref ref7 vss rhigh w=2u l=15u
+xrr8 ref7 ref8 vss rhigh w=2u l=15u
+xrr9 ref8 ref9 vss rhigh w=2u l=15u
+xrr10 ref9 vss vss rhigh w=2u l=15u
 xcref ref vss cap_cmim w=5u l=5u
 
 * INTEGRATING AMPLIFIER
 xmta tail1 vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u ; 6 uA
-xmpa diode avg2 tail1 vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um2 for about 2 mV of offset
-xmpb up ref tail1 vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmna diode diode vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnb down diode vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpa diode avg2 tail1 vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=7.36u pd=4.68u ; weak inversion, high gm for the mirror's offset; the gate is avg2's second capacitor
+xmpb up ref tail1 vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=7.36u pd=4.68u
+xmna diode diode vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; low gm over I, so its mismatch is about 1 mV at the input
+xmnb down diode vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The mirror would start from zero when the tail turns on and let the up side
 * kick the integrator. Equal keep-alive currents hold both sides biased.
 xmkeepa diode vbp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.5 uA
@@ -59,53 +61,99 @@ xmdown integ vgdown downin vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.02p ad=1.36p p
 * channel charge into avg2 (20 mV when the tail was switched). While idle its
 * output is cut behind the cascodes, whose ends at integ then float within the
 * window, and integ is held at the set point.
-xmswup upin idle up vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmswdown downin run down vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcint integ vss cap_cmim w=13u l=13u
-xmpark integ idle vcentre vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the set point while idle
+xmswup upin step2 up vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmswdown downin step3 down vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* While idle, up and down are held near their running levels by dummy diodes.
+* Left open, up rose to the tail, and xmpb's channel charge pulled ref by 30
+* to 45 mV as it left the triode region when the loop started.
+xmidleup up step3 upidle vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdummyup upidle upidle vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.6 V at the whole tail current, so xmpb stays saturated
+xmidledown down step5 downidle vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdummydown downidle downidle vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.35 V at the whole tail current
+xcint store vss cap_cmim w=20u l=20u ; 600 fF
+xrzero integ store vss rhigh w=1u l=6u ; 9 kohm, a zero near 30 MHz for damping
+xmpark integ step4 vcentre vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the set point while idle
 
 * LEVELS
-* vcentre is the set point of the correction pair, with vhigh and vlow about
-* 80 mV either side. Each replica diode sits a gate-source voltage above its
-* level at 1 uA, so the cascodes at 6 uA stop at the same levels.
+* vcentre is the set point of the correction pair, and vhigh and vlow lie
+* 0.11 vdd either side, beyond the 60 to 100 mV where the pair is fully
+* steered. They are taps of a vdd divider, because levels made from a bias
+* current times a resistor moved by 0.1 V with the mismatch of the bias copy.
+* Each replica diode sits a gate-source voltage above its tap at 1 uA, so the
+* cascodes at 6 uA stop at the taps.
+xrl1 vdd level1 vss rhigh w=2u l=7.5u ; 5 kohm units, so the replica currents move the taps by about 20 mV
+xrl2 level1 level2 vss rhigh w=2u l=7.5u
+xrl3 level2 level3 vss rhigh w=2u l=7.5u
+xrl4 level3 level4 vss rhigh w=2u l=7.5u
+xrl5 level4 level5 vss rhigh w=2u l=7.5u
+xrl6 level5 level6 vss rhigh w=2u l=7.5u
+xrl7 level6 level7 vss rhigh w=2u l=7.5u
+xrl8 level7 level8 vss rhigh w=2u l=7.5u
+xrl9 level8 vhigh vss rhigh w=2u l=7.5u
+xrl10 vhigh level10 vss rhigh w=2u l=7.5u
+xrl11 level10 vcentre vss rhigh w=2u l=7.5u
+xrl12 vcentre level12 vss rhigh w=2u l=7.5u
+xrl13 level12 vlow vss rhigh w=2u l=7.5u
+xrl14 vlow level14 vss rhigh w=2u l=7.5u
+xrl15 level14 level15 vss rhigh w=2u l=7.5u
+xrl16 level15 level16 vss rhigh w=2u l=7.5u
+xrl17 level16 level17 vss rhigh w=2u l=7.5u
+xrl18 level17 vss vss rhigh w=2u l=7.5u
+xccentre vcentre vss cap_cmim w=5u l=5u
 xmsup vgup vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrup vgup vgup vhigh vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrhigh vhigh vcentre vss rhigh w=0.5u l=24u ; 80 kohm
-xrlow vcentre vlow vss rhigh w=0.5u l=24u
 xmsdown vgdown vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrdown vgdown vgdown vlow vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrbottom vlow vss vss rhigh w=0.5u l=48u ; 160 kohm at 2 uA
-xccentre vcentre vss cap_cmim w=5u l=5u
 
 * CORRECTION PAIR
 * 1 uA steered between the two first-stage gates, less 0.5 uA taken from
 * each, gives at most 0.5 uA either way, about 9 % of duty at ss and 3 % at ff.
 xmtv tail2 vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
-xmvp gaten_sp integ tail2 vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvn gaten_sn vcentre tail2 vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvp gaten_sp integ tail2 vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvn gaten_sn vcentre tail2 vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsk vsink vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsd vsink vsink vss vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
-xmkp gaten_sp vsink vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 uA, half the pair tail
-xmkn gaten_sn vsink vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsd vsink vsink vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xmkp gaten_sp vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 uA, half the pair tail; 8 um2, their mismatch uses up the range
+xmkn gaten_sn vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ACTIVITY DETECTOR
 * With the LO static the comparator rests at its trip point, where the loop
 * would close through its DC gain and oscillate, and no operating point
-* converges. The amplifier is therefore switched on only while out toggles.
-* Each falling edge of out pulls pump below ground through xcpump, and xmpump
-* refills it from the diode pumpd, about 4 uA at 1 GHz and 1.08 V. The mirrored
-* pulses charge active through 200 kohm in about 4 ns.
-xcpump out pump cap_cmim w=1.8u l=1.8u ; 5 fF
+* converges. The integrator is therefore cut from the amplifier and held at
+* the set point until out toggles. Each falling edge of out pulls pump below
+* ground through xcpump, and xmpump refills it from the diode pumpd, about
+* 7 uA at 1 GHz and 1.08 V. The mirrored pulses lift active within 2 ns.
+xcpump out pump cap_cmim w=2.6u l=2.6u ; 10 fF
 xmclamp pump pump vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; takes the rising-edge charge
 xmpump pumpd ibc pump vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpd pumpd pumpd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpm active pumpd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xract active vss vss rhigh w=0.5u l=60u ; 200 kohm
-xcact active vss cap_cmim w=5u l=5u
-xmidle idle active vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcact active vss cap_cmim w=3.6u l=3.6u ; 20 fF
+
+* START DELAY
+* idle then falls at a net 1 uA, about 6 ns to the inverter's threshold at
+* either band, so the sense filter and the amplifier have settled from the
+* rail before the integrator is connected.
+xmidle idle active limit vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlimit limit vsink vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.04p ad=2.04p ps=12.04u pd=12.04u ; 2 uA, four fingers of the sink diode
 xmidlep idle vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA pull-up
-xmrunn run idle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrunp run idle vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcidle idle vss cap_cmim w=3.2u l=3.2u ; 15 fF
+
+* SWITCH DRIVE
+* A chain of inverters orders the switches, so that each path connects before
+* its dummy lets go. With one slow gate the two overlapped by a nanosecond,
+* up rose to the tail and the loop started with a kick.
+xmstep1n step1 idle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmstep1p step1 idle vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmstep2n step2 step1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmstep2p step2 step1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmstep3n step3 step2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmstep3p step3 step2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmstep4n step4 step3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmstep4p step4 step3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmstep5n step5 step4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmstep5p step5 step4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ROUTES
 xwinteg integ vss cparasitic c=2f
