@@ -45,7 +45,7 @@ xdac vbn vss busa busb tailna tailnb
 + distip_dac
 xintb lo_ip lo_qp lo_in lo_qn vss vss busb tailnb sp sn vdd vss distip_integrator
 xinta lo_qp lo_in lo_qn lo_ip vss vss busa tailna sp sn vdd vss distip_integrator
-xcomparator sp sn ibc cmp vdd vss distip_comparator
+xcomparator sp sn ibc cmp gaten_sp gaten_sn vdd vss distip_comparator
 
 * LOOP BREAK
 * The amplifier's diode node (about 3 kohm) drives the load gates (about

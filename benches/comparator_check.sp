@@ -50,7 +50,7 @@ vload vdd_load 0 {supply}
 ibias vcomp ibc 5u
 
 * BLOCKS
-xcmp spin sn ibc cmp vcomp 0 distip_comparator
+xcmp spin sn ibc cmp gaten_sp gaten_sn vcomp 0 distip_comparator
 xbuf cmp out vbuf 0 distip_buffer
 xdrv out pa vdd_load 0 lo_driver
 
@@ -63,7 +63,7 @@ set num_threads=1
 op
 let out1_sp = v(xcmp.out1_sp)
 let gatep_sp = v(xcmp.gatep_sp)
-let gaten_sp = v(xcmp.gaten_sp)
+let gaten_sp = v(gaten_sp)
 let idd_idle = -i(vcomp)
 echo "BIAS gaten_sp $&gaten_sp gatep_sp $&gatep_sp out1_sp $&out1_sp comparator idle current $&idd_idle"
 ac dec 50 1meg 100g

@@ -34,7 +34,7 @@ xwloin lo_in vss cparasitic c=20f
 xwloqp lo_qp vss cparasitic c=20f
 xwloqn lo_qn vss cparasitic c=20f
 xsummer sp sn vbn cmfb cmfb vdd vss distip_summer
-xcomparator sp sn ibc cmp vdd vss distip_comparator
+xcomparator sp sn ibc cmp gaten_sp gaten_sn vdd vss distip_comparator
 xbuffer cmp out vdd vss distip_buffer
 xwcmp cmp vss cparasitic c=5f
 

@@ -38,7 +38,8 @@ xwloqn lo_qn vss cparasitic c=20f
 
 * SUMMING CORE AND OUTPUT
 xsummer sp sn vbn cmfb cmfb vdd vss distip_summer
-xcomparator sp sn ibc cmp vdd vss distip_comparator
+xcomparator sp sn ibc cmp gaten_sp gaten_sn vdd vss distip_comparator
+xdutyloop out gaten_sp gaten_sn ibc vdd vss distip_dutyloop
 xbuffer cmp out vdd vss distip_buffer
 xwcmp cmp vss cparasitic c=5f
 .ends distip

@@ -9,32 +9,26 @@ xcvbp vbp vdd cap_cmim w=4u l=4u
 * DUTY SENSE
 * out is low-passed in two sections and divided to 0.4 vdd at 50 %, and the
 * reference divides vdd to 0.4 vdd with the same resistor type, so the set
-* point is a ratio of equal units in each divider. The kit gives rhigh 5 % of
+* point is a ratio of units in each divider. The kit gives rhigh 5 % of
 * sheet mismatch per um2 and 10 nm of width, so the units are wide. The units
-* are 10 kohm or less, because the divider strings carry about 3 fF a unit to
-* the substrate, and 40 kohm units made a 4 ns tail that the loop took as a
-* duty error when it started.
-xrs1 out avg1 vss rhigh w=1u l=6u
+* are 20 kohm or less, because the strings carry about 3 fF a unit to the
+* substrate, and 40 kohm units made a 4 ns tail that the loop took as a duty
+* error when it started. The sense bottom units are two top units long, which
+* leaves the contacts about 0.1 % of duty off the ratio. Each rhigh brings a
+* thermal node, and 42 of them left the operating point unconverged in some
+* mismatch samples, so the strings use as few as the ratio allows.
+xrs1 out avg1 vss rhigh w=1u l=6u ; 8 kohm
 xrs2 avg1 avg2 vss rhigh w=1u l=6u
-xrs3 avg2 sense3 vss rhigh w=1u l=6u
-xrs4 sense3 sense4 vss rhigh w=1u l=6u
-xrs5 sense4 sense5 vss rhigh w=1u l=6u
-xrs6 sense5 sense6 vss rhigh w=1u l=6u
-xrs7 sense6 sense7 vss rhigh w=1u l=6u
-xrs8 sense7 sense8 vss rhigh w=1u l=6u
-xrs9 sense8 sense9 vss rhigh w=1u l=6u
-xrs10 sense9 vss vss rhigh w=1u l=6u
+xrs3 avg2 sense3 vss rhigh w=1u l=12u ; bottom units of two, 64 kohm in all
+xrs4 sense3 sense4 vss rhigh w=1u l=12u
+xrs5 sense4 sense5 vss rhigh w=1u l=12u
+xrs6 sense5 vss vss rhigh w=1u l=12u
 xcs1 avg1 vss cap_cmim w=7u l=7u ; 75 fF, and the pair gate on avg2, two poles near 250 MHz
-xrr1 vdd ref1 vss rhigh w=2u l=15u
-xrr2 ref1 ref2 vss rhigh w=2u l=15u
-xrr3 ref2 ref3 vss rhigh w=2u l=15u
-xrr4 ref3 ref4 vss rhigh w=2u l=15u
-xrr5 ref4 ref5 vss rhigh w=2u l=15u
-xrr6 ref5 ref vss rhigh w=2u l=15u
-xrr7 ref ref7 vss rhigh w=2u l=15u
-xrr8 ref7 ref8 vss rhigh w=2u l=15u
-xrr9 ref8 ref9 vss rhigh w=2u l=15u
-xrr10 ref9 vss vss rhigh w=2u l=15u
+xrr1 vdd ref1 vss rhigh w=2u l=30u ; 20 kohm
+xrr2 ref1 ref2 vss rhigh w=2u l=30u
+xrr3 ref2 ref vss rhigh w=2u l=30u
+xrr4 ref ref4 vss rhigh w=2u l=30u
+xrr5 ref4 vss vss rhigh w=2u l=30u
 xcref ref vss cap_cmim w=5u l=5u
 
 * INTEGRATING AMPLIFIER
@@ -63,6 +57,7 @@ xmdown integ vgdown downin vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.02p ad=1.36p p
 * window, and integ is held at the set point.
 xmswup upin step2 up vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmswdown downin step3 down vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkeepdown downin step4 vlow vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gives downin a DC path while idle, it floated and the operating point failed in some samples
 * While idle, up and down are held near their running levels by dummy diodes.
 * Left open, up rose to the tail, and xmpb's channel charge pulled ref by 30
 * to 45 mV as it left the triode region when the loop started.
@@ -70,8 +65,8 @@ xmidleup up step3 upidle vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 xmdummyup upidle upidle vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.6 V at the whole tail current, so xmpb stays saturated
 xmidledown down step5 downidle vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdummydown downidle downidle vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.35 V at the whole tail current
-xcint store vss cap_cmim w=20u l=20u ; 600 fF
-xrzero integ store vss rhigh w=1u l=6u ; 9 kohm, a zero near 30 MHz for damping
+xcint store vss cap_cmim w=15u l=15u ; 330 fF
+xrzero integ store vss rhigh w=1u l=10.5u ; 15 kohm, a zero near 30 MHz for damping
 xmpark integ step4 vcentre vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the set point while idle
 
 * LEVELS
@@ -79,26 +74,13 @@ xmpark integ step4 vcentre vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 * 0.11 vdd either side, beyond the 60 to 100 mV where the pair is fully
 * steered. They are taps of a vdd divider, because levels made from a bias
 * current times a resistor moved by 0.1 V with the mismatch of the bias copy.
+* The taps need no matching, so the divider is four long resistors.
 * Each replica diode sits a gate-source voltage above its tap at 1 uA, so the
 * cascodes at 6 uA stop at the taps.
-xrl1 vdd level1 vss rhigh w=2u l=7.5u ; 5 kohm units, so the replica currents move the taps by about 20 mV
-xrl2 level1 level2 vss rhigh w=2u l=7.5u
-xrl3 level2 level3 vss rhigh w=2u l=7.5u
-xrl4 level3 level4 vss rhigh w=2u l=7.5u
-xrl5 level4 level5 vss rhigh w=2u l=7.5u
-xrl6 level5 level6 vss rhigh w=2u l=7.5u
-xrl7 level6 level7 vss rhigh w=2u l=7.5u
-xrl8 level7 level8 vss rhigh w=2u l=7.5u
-xrl9 level8 vhigh vss rhigh w=2u l=7.5u
-xrl10 vhigh level10 vss rhigh w=2u l=7.5u
-xrl11 level10 vcentre vss rhigh w=2u l=7.5u
-xrl12 vcentre level12 vss rhigh w=2u l=7.5u
-xrl13 level12 vlow vss rhigh w=2u l=7.5u
-xrl14 vlow level14 vss rhigh w=2u l=7.5u
-xrl15 level14 level15 vss rhigh w=2u l=7.5u
-xrl16 level15 level16 vss rhigh w=2u l=7.5u
-xrl17 level16 level17 vss rhigh w=2u l=7.5u
-xrl18 level17 vss vss rhigh w=2u l=7.5u
+xrl1 vdd vhigh vss rhigh w=2u l=67.5u ; 45 kohm, so the replica currents move the taps by about 20 mV
+xrl2 vhigh vcentre vss rhigh w=2u l=15u ; 10 kohm
+xrl3 vcentre vlow vss rhigh w=2u l=15u
+xrl4 vlow vss vss rhigh w=2u l=37.5u ; 25 kohm
 xccentre vcentre vss cap_cmim w=5u l=5u
 xmsup vgup vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrup vgup vgup vhigh vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -109,12 +91,23 @@ xmrdown vgdown vgdown vlow vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.6
 * 1 uA steered between the two first-stage gates, less 0.5 uA taken from
 * each, gives at most 0.5 uA either way, about 9 % of duty at ss and 3 % at ff.
 xmtv tail2 vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
-xmvp gaten_sp integ tail2 vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmvn gaten_sn vcentre tail2 vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvp corrp integ tail2 vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvn corrn vcentre tail2 vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsk vsink vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsd vsink vsink vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xmkp gaten_sp vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 uA, half the pair tail; 8 um2, their mismatch uses up the range
-xmkn gaten_sn vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmkp corrp vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 uA, half the pair tail; 8 um2, their mismatch uses up the range
+xmkn corrn vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CORRECTION SWITCHES
+* While idle the correction currents go to ibc, which takes only their
+* mismatch, and the gates see the comparator alone. Left on the gates, that
+* mismatch set the resting comparator near its trip point in some samples and
+* the operating point did not converge. Cut off instead, the sources started
+* from the rails and kicked the gates by tens of mV.
+xmrunp gaten_sp step2 corrp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrunn gaten_sn step2 corrn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrestp ibc step3 corrp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrestn ibc step3 corrn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ACTIVITY DETECTOR
 * With the LO static the comparator rests at its trip point, where the loop
@@ -122,9 +115,11 @@ xmkn gaten_sn vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd
 * converges. The integrator is therefore cut from the amplifier and held at
 * the set point until out toggles. Each falling edge of out pulls pump below
 * ground through xcpump, and xmpump refills it from the diode pumpd, about
-* 7 uA at 1 GHz and 1.08 V. The mirrored pulses lift active within 2 ns.
+* 7 uA at 1 GHz and 1.08 V. The mirrored pulses lift active within 2 ns, and
+* the 0.5 uA that flows at rest holds active at 0.1 V.
 xcpump out pump cap_cmim w=2.6u l=2.6u ; 10 fF
 xmclamp pump pump vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; takes the rising-edge charge
+xmpumpbias pump vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 uA, so pump has a DC level; held by subthreshold currents alone it failed the operating point in some samples
 xmpump pumpd ibc pump vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpd pumpd pumpd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpm active pumpd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -138,7 +133,7 @@ xcact active vss cap_cmim w=3.6u l=3.6u ; 20 fF
 xmidle idle active limit vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlimit limit vsink vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.04p ad=2.04p ps=12.04u pd=12.04u ; 2 uA, four fingers of the sink diode
 xmidlep idle vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA pull-up
-xcidle idle vss cap_cmim w=3.2u l=3.2u ; 15 fF
+xcidle idle vss cap_cmim w=1.8u l=1.8u ; 5 fF
 
 * SWITCH DRIVE
 * A chain of inverters orders the switches, so that each path connects before
