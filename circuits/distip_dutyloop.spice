@@ -32,7 +32,7 @@ xrr5 ref4 vss vss rhigh w=2u l=30u
 xcref ref vss cap_cmim w=5u l=5u
 
 * INTEGRATING AMPLIFIER
-xmta tail1 vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u ; 6 uA
+xmta tail1 vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; 2 uA, so the integrator slews at 6 mV/ns and a large start error does not overshoot far
 xmpa diode avg2 tail1 vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=7.36u pd=4.68u ; weak inversion, high gm for the mirror's offset; the gate is avg2's second capacitor
 xmpb up ref tail1 vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=7.36u pd=4.68u
 xmna diode diode vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; low gm over I, so its mismatch is about 1 mV at the input
@@ -57,7 +57,10 @@ xmdown integ vgdown downin vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.02p ad=1.36p p
 * window, and integ is held at the set point.
 xmswup upin step2 up vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmswdown downin step3 down vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmkeepdown downin step4 vlow vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gives downin a DC path while idle, it floated and the operating point failed in some samples
+* downin is held at the set point while idle, where xmdown passes nothing. Held
+* at vlow, xmdown drew 6 uA from vcentre through the park switch, and vcentre
+* kicked the duty up by 2 to 3 % as it recovered when the loop started.
+xmkeepdown downin step4 vcentre vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * While idle, up and down are held near their running levels by dummy diodes.
 * Left open, up rose to the tail, and xmpb's channel charge pulled ref by 30
 * to 45 mV as it left the triode region when the loop started.
@@ -127,13 +130,12 @@ xract active vss vss rhigh w=0.5u l=60u ; 200 kohm
 xcact active vss cap_cmim w=3.6u l=3.6u ; 20 fF
 
 * START DELAY
-* idle then falls at a net 1 uA, about 6 ns to the inverter's threshold at
-* either band, so the sense filter and the amplifier have settled from the
-* rail before the integrator is connected.
+* idle then falls at a net 1 uA, about 3 ns to the inverter's threshold at
+* either band, so the sense filter has settled from the rail before the
+* integrator is connected.
 xmidle idle active limit vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlimit limit vsink vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.04p ad=2.04p ps=12.04u pd=12.04u ; 2 uA, four fingers of the sink diode
 xmidlep idle vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA pull-up
-xcidle idle vss cap_cmim w=1.8u l=1.8u ; 5 fF
 
 * SWITCH DRIVE
 * A chain of inverters orders the switches, so that each path connects before
