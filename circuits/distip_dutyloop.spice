@@ -123,7 +123,11 @@ xmrestn ibc step3 corrn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 xcpump out pump cap_cmim w=2.6u l=2.6u ; 10 fF
 xmclamp pump pump vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; takes the rising-edge charge
 xmpumpbias pump vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 uA, so pump has a DC level; held by subthreshold currents alone it failed the operating point in some samples
-xmpump pumpd ibc pump vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpump pumpd pumpg pump vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The pump's gate is a filtered copy of ibc. On ibc itself, each edge of out
+* kicked the comparator bias through this gate by about 25 mV.
+xrpumpg ibc pumpg vss rhigh w=0.5u l=60u ; 200 kohm
+xcpumpg pumpg vss cap_cmim w=5.8u l=5.8u ; 50 fF
 xmpd pumpd pumpd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpm active pumpd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xract active vss vss rhigh w=0.5u l=60u ; 200 kohm
