@@ -119,10 +119,10 @@ xmrestn ibc step3 corrn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * the set point until out toggles. Each falling edge of out pulls pump below
 * ground through xcpump, and xmpump refills it from the diode pumpd, about
 * 7 uA at 1 GHz and 1.08 V. The mirrored pulses lift active within 2 ns, and
-* the 0.5 uA that flows at rest holds active at 0.1 V.
+* the 0.1 uA that flows at rest holds active near 20 mV.
 xcpump out pump cap_cmim w=2.6u l=2.6u ; 10 fF
 xmclamp pump pump vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; takes the rising-edge charge
-xmpumpbias pump vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 uA, so pump has a DC level; held by subthreshold currents alone it failed the operating point in some samples
+xmpumpbias pump vsink vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.1 uA, so pump has a DC level; at 0.5 uA active rested above the idle threshold at tt
 xmpump pumpd pumpg pump vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The pump's gate is a filtered copy of ibc. On ibc itself, each edge of out
 * kicked the comparator bias through this gate by about 25 mV.

@@ -1,0 +1,92 @@
+# Duty-correction loop
+
+The offsets of the comparator and the buffer set the output duty cycle, and
+with mismatch they spread it by about 2 % rms at ss and 2.0 GHz (note on the
+duty cycle with mismatch). The duty loop in `circuits/distip_dutyloop.spice`
+(subcircuit `distip_dutyloop`) measures the duty of out, the node the PA LO
+driver sees, and cancels the error with a differential current into the two
+first-stage NMOS gates of the comparator (`gaten_sp`, `gaten_sn`), which are
+biased from ibc through 40 kohm each. A current into a gate shifts that side's
+bias and moves the rising and falling crossings in opposite directions, so it
+changes the duty and, to first order, not the phase.
+
+## Design
+
+- **Sense.** out is low-passed in two RC sections (8 kohm and 75 fF, then 8
+  kohm and the amplifier's input gate) and divided to 0.4 vdd at 50 % duty. A
+  second divider of the same resistor type gives 0.4 vdd from vdd. The set
+  point is therefore a ratio of rhigh units, and the buffer's own offsets are
+  inside the loop.
+- **Integrator.** A PMOS pair in weak inversion (2 uA tail) with an NMOS
+  mirror drives a 330 fF MIM capacitor through 15 kohm, which places a zero
+  near 30 MHz for damping. Two NMOS cascodes in the output paths stop the
+  integrator about 0.11 vdd either side of the set point, just outside the
+  range of the correction pair.
+- **Correction pair.** A PMOS pair with a 1 uA tail compares the integrator
+  with the set point vcentre and steers the current between the two gates.
+  0.5 uA is taken from each gate by NMOS sinks, so the common mode of the
+  gates does not move and the correction is at most 0.5 uA either way.
+- **Idle state.** With the LO static the comparator rests at its trip point,
+  and the loop would close through the comparator's DC gain. Until out
+  toggles, the integrator is held at vcentre, the amplifier outputs are held
+  near their running levels by dummy diodes, and the correction currents go
+  to ibc instead of the gates. A charge pump on out detects the toggling, and
+  a chain of five inverters switches each path on before its dummy lets go.
+  The note on the start of the duty loop gives the reasons.
+
+The levels vcentre, vhigh and vlow are taps of a vdd divider, and each
+cascode's gate comes from a replica diode at its tap, so the limits follow the
+process. The loop draws about 35 uA at 1.2 V, most of it in the dividers and
+the charge pump.
+
+## Hand design
+
+Sensitivity of the duty to a current into the gates, from a replay of the
+comparator and buffer with the summing nodes modelled as in the comparator
+block testbench (2.0 GHz, code 0, schematic, 0.5 uA into one gate and out of
+the other, work tree of duty-loop):
+
+| Corner | No current (%) | +0.5 uA (%) | -0.5 uA (%) | Sensitivity (% per uA) | Range of the pair (%) |
+|---|---|---|---|---|---|
+| ss | 49.28 | 58.54 | 40.15 | 18.4 | ±9.2 |
+| tt | 49.58 | 55.11 | 44.24 | 10.9 | ±5.4 |
+| ff | 49.75 | 53.05 | 46.64 | 6.4 | ±3.2 |
+
+The spread with mismatch is 2.1 % rms at ss, so the range at ss covers about
+4 sigma. It shrinks at ff with the sensitivity, as do the first-stage offsets
+that it corrects.
+
+Loop gain. The sense gives 0.8 vdd per unit duty, 8.6 mV per % at 1.08 V. In
+the replay at ss a 16 mV move of the integrator moved the duty by 1.2 %, so
+the gain from the integrator back to the amplifier input is about 0.65 at code
+0. With the amplifier's 38 uS and 330 fF the crossover is near 12 MHz at ss
+and code 0, higher at code 43, whose smaller summing wave makes the duty more
+sensitive, and lower at tt and ff. The DC gain of the amplifier with the
+integrator held at two levels 50 mV apart is about 450 (its input offset moved
+by 0.11 mV, DC scratch bench at ss), so the loop's DC gain is near 300.
+
+Ripple. Two poles near 250 MHz leave about 5 mV of ripple on avg2 at 2 GHz
+and about 20 mV at 1 GHz, inside the linear range of the input pair.
+Through the zero resistor it puts a few mV at 2 GHz on the integrator, which
+the correction pair turns into tens of nA on gates whose impedance at 2 GHz is
+about 1 kohm, so the static duty shift from ripple is negligible.
+
+Start. The loop never starts from a rail. At the operating point it is idle,
+with the integrator at the set point, and once out toggles the start delay
+leaves 3 to 4 ns for the sense filter to leave the rail that out held.
+
+## Results
+
+| Run | Corner | Figures | Source |
+|---|---|---|---|
+| duty_2g0, codes 0 and 43 | ss | 49.84 and 50.57 % (49.19 and 49.23 % without the loop) | schematic blocks, DAC array extracted, commit a88e1fc |
+| duty_core_2g0, six samples, codes 0 and 43 | ss | 47.50 to 52.49 %, all twelve within 47 to 53 | as above |
+| duty_loop_step, 0.25 uA on one gate | ss | peak 1.36 %, overshoot 0.88 %, settled within 0.5 % in 10.9 ns | as above |
+| sweep_2g0, largest step | tt | 2.183 deg at code 20, against 2.1 (2.06 without the loop) | as above |
+
+The six samples of duty_core_2g0, codes 0 and 43 (%):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| Code 0 | 50.37 | 48.21 | 47.50 | 49.23 | 50.35 | 49.89 |
+| Code 43 | 51.25 | 49.17 | 49.85 | 51.17 | 52.49 | 51.25 |
