@@ -48,8 +48,10 @@ while k < cycles
 end
 
 * SETTLING AFTER THE STEP
-* The final duty is the mean of the last eight cycles. Overshoot is the
-* largest excursion below it, because the step raises the duty.
+* The loop must return to the duty it held before the step. A duty that is
+* still 0.5 % away from it in the last cycle reads as one cycle past the
+* window, so a loop that never returns cannot pass. Overshoot is the largest
+* excursion below the duty before the step, because the step raises it.
 let final = mean(duty[cycles-8,cycles-1])
 let first = 0
 let k = 0
@@ -59,13 +61,13 @@ while k < cycles
   end
   let k = k + 1
 end
-let before = duty[first-1]
+let before = mean(duty[first-4,first-1])
 let settle = 0
 let peak = 0
 let under = 0
 let k = first
 while k < cycles
-  let deviation = duty[k] - final
+  let deviation = duty[k] - before
   if abs(deviation) > peak
     let peak = abs(deviation)
   end
@@ -77,7 +79,11 @@ while k < cycles
   end
   let k = k + 1
 end
+if abs(duty[cycles-1] - before) > 0.5
+  let settle = after + per
+end
 let settle_ns = settle*1e9
+let residual_pct = final - before
 let duty_before_pct = before
 let duty_final_pct = final
 let peak_pct = peak
@@ -86,6 +92,7 @@ echo "duty_before_pct = $&duty_before_pct"
 echo "duty_final_pct = $&duty_final_pct"
 echo "peak_pct = $&peak_pct"
 echo "overshoot_pct = $&overshoot_pct"
+echo "residual_pct = $&residual_pct"
 echo "settle_ns = $&settle_ns"
 rusage time
 .endc

@@ -396,3 +396,34 @@ simulation was run for the review, and the loop is not built.
        first stage, overshoot and settling at three corners) with its own
        row, within the CPU budget.
      - a duty_loop_step bench (to be built with the loop)
+
+Built. The loop is in ``circuits/distip_dutyloop.spice`` and is described in
+the note on the duty-correction loop. What each finding became:
+
+- D1. The loop integrates on 330 fF with a zero near 30 MHz. The amplifier's
+  DC gain is about 330 and the loop's about 210 (DC scratch bench at ss, work
+  tree of duty-loop). duty_core_2g0 with six samples at ss read 47.50 to
+  52.49 % on commit a88e1fc and 41.20 to 52.60 % on commit 90477a6, against
+  43.91 to 51.32 % without the loop.
+- D2. The correction is injected at the first-stage NMOS gates as a steered
+  current, with equal sinks, and the sensed levels sit at 0.4 vdd, not 0.45,
+  because the PMOS input pair needs its gate lower at ss, 1.08 V and -40 C.
+  The saturation margins of the new devices at the running bias are in the
+  note on the duty-correction loop (DC scratch bench).
+- D3. Not met. The crossover is near 6 MHz at ss and code 0, and lower at tt
+  and ff. After a 0.25 uA step the duty is still 1.1 % away after 30 ns at ss
+  and ff, and the start of the loop kicks the duty by 3 to 5 % (note on the
+  start of the duty loop).
+- D4. out1 is untouched. sweep_2g0 at tt still reads 2.145 degrees against
+  2.1, because the correction moves the pulse centre (note on the phase law
+  with the duty loop).
+- D5. out alone is sensed, against a vdd divider of the same rhigh, behind the
+  filter resistors.
+- D6. benches/duty_loop_step.sp steps 0.25 uA onto one gate after 40 ns,
+  with the own rows duty_loop_settling (back within 0.5 % in 30 ns) and
+  duty_loop_overshoot (1.5 %). The settling row is missed at ss and ff.
+
+The review did not foresee that the resting comparator closes the loop through
+its DC gain at the operating point. The loop therefore has an idle state that
+an activity detector on out ends, and the operating point needed rshunt in
+the options (note on the start of the duty loop).

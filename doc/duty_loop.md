@@ -36,9 +36,7 @@ changes the duty and, to first order, not the phase.
 
 The levels vcentre, vhigh and vlow are taps of a vdd divider, and each
 cascode's gate comes from a replica diode at its tap, so the limits follow the
-process. The loop draws about 35 uA at 1.2 V, most of it in the dividers and
-the charge pump.
-
+process. 
 ## Hand design
 
 Sensitivity of the duty to a current into the gates, from a replay of the
@@ -59,11 +57,13 @@ that it corrects.
 Loop gain. The sense gives 0.8 vdd per unit duty, 8.6 mV per % at 1.08 V. In
 the replay at ss a 16 mV move of the integrator moved the duty by 1.2 %, so
 the gain from the integrator back to the amplifier input is about 0.65 at code
-0. With the amplifier's 38 uS and 330 fF the crossover is near 12 MHz at ss
-and code 0, higher at code 43, whose smaller summing wave makes the duty more
-sensitive, and lower at tt and ff. The DC gain of the amplifier with the
-integrator held at two levels 50 mV apart is about 450 (its input offset moved
-by 0.11 mV, DC scratch bench at ss), so the loop's DC gain is near 300.
+0. A DC scratch bench of the loop alone at ss, with the integrator held at
+0.40 and 0.45 V, gives the amplifier 19.4 uS and an input offset of 0.18 and
+0.33 mV, so its DC gain is about 330 and the loop's about 210. With 330 fF the
+crossover is near 6 MHz at ss and code 0, higher at code 43, whose smaller
+summing wave makes the duty more sensitive, and lower at tt and ff. That is
+below the 15 to 20 MHz of the design review (D3): the tail was cut from 6 to
+2 uA to stop large overshoots at the start, which halved the gm.
 
 Ripple. Two poles near 250 MHz leave about 5 mV of ripple on avg2 at 2 GHz
 and about 20 mV at 1 GHz, inside the linear range of the input pair.
@@ -75,18 +75,42 @@ Start. The loop never starts from a rail. At the operating point it is idle,
 with the integrator at the set point, and once out toggles the start delay
 leaves 3 to 4 ns for the sense filter to leave the rail that out held.
 
+## Saturation margins
+
+Vds - Vdsat in mV of the new devices at the running bias, with out held at
+vdd/2 and the integrator at vcentre, from a DC scratch bench of the
+comparator and the loop (work tree of duty-loop, commit 90477a6). The two
+cascodes are meant to be in the triode region there, because they only limit
+at the edges of the window.
+
+| Device | Role | ss | ff | ff at 1.08 V |
+|---|---|---|---|---|
+| xmta | amplifier tail | 21 | 199 | 90 |
+| xmpa, xmpb | input pair | 379, 192 | 386, 199 | 284, 159 |
+| xmna, xmnb | mirror | 293, 200 | 136, 191 | 129, 127 |
+| xmup, xmdown | window cascodes | -144, 6 | -215, -36 | -195, -59 |
+| xmtv | correction tail | 0.3 | 186 | 78 |
+| xmvp, xmvn | correction pair | 208 | 326 | 203 |
+| xmkp, xmkn | sinks | 536 | 298 | 303 |
+| xmbn | bias copy | 398 | 705 | 479 |
+
+The correction tail has no margin at ss, so at ss the range is smaller than
+the table of sensitivities gives. It was not resized.
+
 ## Results
 
-| Run | Corner | Figures | Source |
-|---|---|---|---|
-| duty_2g0, codes 0 and 43 | ss | 49.84 and 50.57 % (49.19 and 49.23 % without the loop) | schematic blocks, DAC array extracted, commit a88e1fc |
-| duty_core_2g0, six samples, codes 0 and 43 | ss | 47.50 to 52.49 %, all twelve within 47 to 53 | as above |
-| duty_loop_step, 0.25 uA on one gate | ss | peak 1.36 %, overshoot 0.88 %, settled within 0.5 % in 10.9 ns | as above |
-| sweep_2g0, largest step | tt | 2.183 deg at code 20, against 2.1 (2.06 without the loop) | as above |
+All runs are `signoff sim` of the schematic blocks with the DAC array
+extracted, one thread each.
 
-The six samples of duty_core_2g0, codes 0 and 43 (%):
+| Run | Corner | Commit | Figures | CPU s |
+|---|---|---|---|---|
+| duty_2g0, codes 0 and 43 | ss | a88e1fc | 49.84 and 50.57 % (49.19 and 49.23 % without the loop) | not recorded |
+| duty_core_2g0, six samples | ss | a88e1fc | 47.50 to 52.49 %, all twelve within 47 to 53 | not recorded |
+| duty_core_2g0, six samples | ss | 90477a6 | 41.20 to 52.60 %, one of twelve outside | 1069 |
+| sweep_2g0, largest step | tt | 90477a6 | 2.145 deg at code 20, against 2.1 (2.06 without the loop) | 699 |
+| duty_loop_step | ss, ff | 90477a6 plus the bench of the report | peak 2.49 and 1.32 %, still 1.11 and 1.12 % above the duty before the step after 30 ns | 167, 188 |
 
-| Sample | 1 | 2 | 3 | 4 | 5 | 6 |
-|---|---|---|---|---|---|---|
-| Code 0 | 50.37 | 48.21 | 47.50 | 49.23 | 50.35 | 49.89 |
-| Code 43 | 51.25 | 49.17 | 49.85 | 51.17 | 52.49 | 51.25 |
+The six samples of duty_core_2g0 are listed in the note on the duty cycle
+with mismatch, and the phase rows in the note on the phase law with the duty
+loop. The loop is slow at tt and ff and starts with a kick (note on the start
+of the duty loop), so it is a first cut, not a finished block.

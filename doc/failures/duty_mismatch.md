@@ -218,3 +218,31 @@ The row then left CI for `make duty-mismatch`, because it misses for the cause
 above and CI was over its CPU time. The same duty error costs HD3 reduction in
 the model (real-number model note), and the loop that would mend both was
 reviewed (design review, duty-correction loop) and not built.
+
+## Duty loop
+
+The duty-correction loop (note on the duty-correction loop) was built after
+the design review of it, and duty_core_2g0 was run at ss with six samples on
+two commits (`signoff sim` with `--samples 6`, schematic blocks, DAC array
+extracted):
+
+| Sample | a88e1fc, code 0 | a88e1fc, code 43 | 90477a6, code 0 | 90477a6, code 43 |
+|---|---|---|---|---|
+| 1 | 50.37 | 51.25 | 50.57 | 52.32 |
+| 2 | 48.21 | 49.17 | 49.03 | 41.20 |
+| 3 | 47.50 | 49.85 | 47.13 | 49.10 |
+| 4 | 49.23 | 51.17 | 48.07 | 50.04 |
+| 5 | 50.35 | 52.49 | 50.46 | 52.60 |
+| 6 | 49.89 | 51.25 | 50.23 | 51.10 |
+
+On a88e1fc all twelve figures are inside 47 to 53 %, against five of twelve
+outside without the loop, but that commit left the loop active at the
+operating point at tt and ff. On 90477a6, which fixes that, sample 2 at code
+43 reads 41.20 %. Its loop started about 25 ns into the hold and its start
+moved the duty from 53.9 to 41 % in the last cycles (note on the start of the
+duty loop). Each run of six samples took about 1070 CPU seconds (90477a6, two
+at a time), about 180 a sample, the same as without the loop. The row stays
+outside CI.
+
+duty_2g0 at ss without mismatch reads 49.84 and 50.57 % at codes 0 and 43 on
+a88e1fc (49.19 and 49.23 % without the loop).
