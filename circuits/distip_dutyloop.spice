@@ -9,8 +9,8 @@ xcvbp vbp vdd cap_cmim w=4u l=4u
 * DUTY SENSE
 * out is low-passed in two sections and divided to 0.4 vdd at 50 %, and the
 * reference divides vdd to 0.4 vdd with the same resistor type, so the set
-* point is a ratio of units in each divider. The kit gives rhigh 5 % of
-* sheet mismatch per um2 and 10 nm of width, so the units are wide. The units
+* point is a ratio of units in each divider. The kit's rhigh mismatch is 5 %
+* of sheet resistance and 10 nm of width, so the units are wide. The units
 * are 20 kohm or less, because the strings carry about 3 fF a unit to the
 * substrate, and 40 kohm units made a 4 ns tail that the loop took as a duty
 * error when it started. The sense bottom units are two top units long, which
@@ -23,7 +23,7 @@ xrs3 avg2 sense3 vss rhigh w=1u l=12u ; bottom units of two, 64 kohm in all
 xrs4 sense3 sense4 vss rhigh w=1u l=12u
 xrs5 sense4 sense5 vss rhigh w=1u l=12u
 xrs6 sense5 vss vss rhigh w=1u l=12u
-xcs1 avg1 vss cap_cmim w=7u l=7u ; 75 fF, and the pair gate on avg2, two poles near 250 MHz
+xcs1 avg1 vss cap_cmim w=7u l=7u ; 75 fF, the pair gate is the second section's capacitor
 xrr1 vdd ref1 vss rhigh w=2u l=30u ; 20 kohm
 xrr2 ref1 ref2 vss rhigh w=2u l=30u
 xrr3 ref2 ref vss rhigh w=2u l=30u
@@ -35,18 +35,18 @@ xcref ref vss cap_cmim w=5u l=5u
 xmta tail1 vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; 2 uA, so the integrator slews at 6 mV/ns and a large start error does not overshoot far
 xmpa diode avg2 tail1 vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=7.36u pd=4.68u ; weak inversion, high gm for the mirror's offset; the gate is avg2's second capacitor
 xmpb up ref tail1 vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=7.36u pd=4.68u
-xmna diode diode vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; low gm over I, so its mismatch is about 1 mV at the input
+xmna diode diode vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; low gm over I, so its mismatch adds little offset at the input
 xmnb down diode vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The mirror would start from zero when the tail turns on and let the up side
-* kick the integrator. Equal keep-alive currents hold both sides biased.
+* Equal keep-alive currents hold the mirror biased while the pair is fully
+* steered at the operating point, so it answers at once when the loop starts.
 xmkeepa diode vbp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.5 uA
 xmkeepb up vbp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SWING LIMIT
-* Every bench starts with out at a rail, where the amplifier drives the
-* integrator as far as it can. Two cascodes stop it just outside the range
-* of the correction pair, so the loop leaves that state within a few ns.
-* xmup stops pulling up near vhigh and xmdown stops pulling down near vlow.
+* Two cascodes stop the integrator just outside the range of the correction
+* pair, so that an error beyond the range does not wind it up and the loop
+* comes back from it quickly. xmup stops pulling up near vhigh and xmdown stops
+* pulling down near vlow. At the set point both are in the triode region.
 xmup upin vgup integ vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u ; 6 x xmrup
 xmdown integ vgdown downin vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.02p ad=1.36p ps=8.04u pd=10.72u ; 6 x xmrdown
 
@@ -65,9 +65,9 @@ xmkeepdown downin step4 vcentre vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17
 * Left open, up rose to the tail, and xmpb's channel charge pulled ref by 30
 * to 45 mV as it left the triode region when the loop started.
 xmidleup up step3 upidle vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdummyup upidle upidle vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.6 V at the whole tail current, so xmpb stays saturated
+xmdummyup upidle upidle vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide, so xmpb stays saturated with the whole tail current
 xmidledown down step5 downidle vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdummydown downidle downidle vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.35 V at the whole tail current
+xmdummydown downidle downidle vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcint store vss cap_cmim w=15u l=15u ; 330 fF
 xrzero integ store vss rhigh w=1u l=10.5u ; 15 kohm, a zero near 30 MHz for damping
 xmpark integ step4 vcentre vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the set point while idle
