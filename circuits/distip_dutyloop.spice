@@ -78,8 +78,8 @@ xmpark integ step4 vcentre vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 * steered. They are taps of a vdd divider, because levels made from a bias
 * current times a resistor moved by 0.1 V with the mismatch of the bias copy.
 * The taps need no matching, so the divider is four long resistors.
-* Each replica diode sits a gate-source voltage above its tap at 1 uA, so the
-* cascodes at 6 uA stop at the taps.
+* Each replica diode sits a gate-source voltage above its tap at 1 uA, and
+* the cascodes, six times wider, stop near the taps.
 xrl1 vdd vhigh vss rhigh w=2u l=67.5u ; 45 kohm, so the replica currents move the taps by about 20 mV
 xrl2 vhigh vcentre vss rhigh w=2u l=15u ; 10 kohm
 xrl3 vcentre vlow vss rhigh w=2u l=15u
@@ -103,10 +103,9 @@ xmkn corrn vsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 
 * CORRECTION SWITCHES
 * While idle the correction currents go to ibc, which takes only their
-* mismatch, and the gates see the comparator alone. Left on the gates, that
-* mismatch set the resting comparator near its trip point in some samples and
-* the operating point did not converge. Cut off instead, the sources started
-* from the rails and kicked the gates by tens of mV.
+* mismatch, and the gates see the comparator alone. Cut off instead, the
+* sources started from the rails and kicked the gates at the start, so that
+* the duty fell to 9 % for a few cycles in one sample.
 xmrunp gaten_sp step2 corrp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrunn gaten_sn step2 corrn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrestp ibc step3 corrp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -114,18 +113,19 @@ xmrestn ibc step3 corrn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 
 * ACTIVITY DETECTOR
 * With the LO static the comparator rests at its trip point, where the loop
-* would close through its DC gain and oscillate, and no operating point
-* converges. The integrator is therefore cut from the amplifier and held at
-* the set point until out toggles. Each falling edge of out pulls pump below
-* ground through xcpump, and xmpump refills it from the diode pumpd, about
-* 7 uA at 1 GHz and 1.08 V. The mirrored pulses lift active within 2 ns, and
-* the 0.1 uA that flows at rest holds active near 20 mV.
+* would close through its DC gain, and the operating point did not converge.
+* The integrator is therefore cut from the amplifier and held at the set point
+* until out toggles. Each falling edge of out pulls pump below ground through
+* xcpump, and xmpump refills it from the diode pumpd. The mirrored pulses lift
+* active, and the small current that flows at rest holds it near 70 mV (tt
+* and ff replays).
 xcpump out pump cap_cmim w=2.6u l=2.6u ; 10 fF
 xmclamp pump pump vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; takes the rising-edge charge
 xmpumpbias pump vsink vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.1 uA, so pump has a DC level; at 0.5 uA active rested above the idle threshold at tt
 xmpump pumpd pumpg pump vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The pump's gate is a filtered copy of ibc. On ibc itself, each edge of out
-* kicked the comparator bias through this gate by about 25 mV.
+* The pump's gate is a filtered copy of ibc. On ibc itself each edge of out
+* would kick the comparator bias through this gate, by about 25 mV by hand
+* (1.5 fF of gate against the 55 fF on ibc).
 xrpumpg ibc pumpg vss rhigh w=0.5u l=60u ; 200 kohm
 xcpumpg pumpg vss cap_cmim w=5.8u l=5.8u ; 50 fF
 xmpd pumpd pumpd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -134,9 +134,9 @@ xract active vss vss rhigh w=0.5u l=60u ; 200 kohm
 xcact active vss cap_cmim w=3.6u l=3.6u ; 20 fF
 
 * START DELAY
-* idle then falls at a net 1 uA, about 3 ns to the inverter's threshold at
-* either band, so the sense filter has settled from the rail before the
-* integrator is connected.
+* idle then falls at a net 1 uA to the inverter's threshold, 2 to 4 ns in the
+* replays at 2.0 GHz, which gives the sense filter time to leave the rail
+* before the integrator is connected. It has not quite settled by then.
 xmidle idle active limit vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlimit limit vsink vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.04p ad=2.04p ps=12.04u pd=12.04u ; 2 uA, four fingers of the sink diode
 xmidlep idle vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA pull-up
