@@ -107,8 +107,16 @@ extracted, one thread each.
 | duty_2g0, codes 0 and 43 | ss | a88e1fc | 49.84 and 50.57 % (49.19 and 49.23 % without the loop) | not recorded |
 | duty_core_2g0, six samples | ss | a88e1fc | 47.50 to 52.49 %, all twelve within 47 to 53 | not recorded |
 | duty_core_2g0, six samples | ss | 90477a6 | 41.20 to 52.60 %, one of twelve outside | 1069 |
+| duty_loop_step | tt, ss, ff | 90477a6, bench of 0872de2 | peak 1.55, 2.49 and 1.32 %, still 1.20, 1.11 and 1.12 % above the duty before the step after 30 ns, no overshoot | 227, 167, 188 |
 | sweep_2g0, largest step | tt | 90477a6 | 2.145 deg at code 20, against 2.1 (2.06 without the loop) | 699 |
-| duty_loop_step | ss, ff | 90477a6 plus the bench of the report | peak 2.49 and 1.32 %, still 1.11 and 1.12 % above the duty before the step after 30 ns | 167, 188 |
+| sweep_1g2 | tt | 90477a6 | largest step 1.850 deg at code 7 (1.77 without the loop), model against transistors 2.50 deg against 0.7 | 1016 |
+| supply | tt | 90477a6 | 1.421 mA (1.357 without the loop) | 235 |
+| startup | tt, ss | 90477a6 | 94.6 and 97.4 ns against 100 (51.3 and 65.7 without the loop) | 561, 495 |
+
+The step bench starts the step at 40 ns, and at tt and ss the loop has not
+finished its own start by then, so its figures mix that start with the
+answer to the step. Start-up now takes almost the whole 100 ns, because the
+loop starts with out and then needs the time that the step bench shows.
 
 The six samples of duty_core_2g0 are listed in the note on the duty cycle
 with mismatch, and the phase rows in the note on the phase law with the duty

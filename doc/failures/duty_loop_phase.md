@@ -7,8 +7,8 @@ extracted):
 | Row | Limit | Without the loop | Commit a88e1fc | Commit 90477a6 |
 |---|---|---|---|---|
 | step_2g0, largest step at 2.0 GHz | 2.1 deg | 2.06 (code 20) | 2.183 (code 20) | 2.145 (code 20) |
-| step_1g2, largest step at 1.2 GHz | 1.9 deg | 1.77 | 1.849 (code 7) | see the report of the run |
-| model_agreement | 0.7 deg | 0.69 | 2.42 | see the report of the run |
+| step_1g2, largest step at 1.2 GHz | 1.9 deg | 1.77 | 1.849 (code 7) | 1.850 (code 7) |
+| model_agreement | 0.7 deg | 0.69 | 2.42 | 2.50 |
 
 On commit a88e1fc the loop rested active at tt and ff, because the rest
 current of its charge pump held active above the idle threshold, so the
