@@ -421,7 +421,7 @@ the note on the duty-correction loop. What each finding became:
   filter resistors.
 - D6. benches/duty_loop_step.sp steps 0.25 uA onto one gate after 40 ns,
   with the own rows duty_loop_settling (back within 0.5 % in 30 ns) and
-  duty_loop_overshoot (1.5 %). The settling row is missed at ss and ff.
+  duty_loop_overshoot (1.5 %). The settling row is missed at tt, ss and ff.
 
 The review did not foresee that the resting comparator closes the loop through
 its DC gain at the operating point. The loop therefore has an idle state that
