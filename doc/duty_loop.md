@@ -111,6 +111,8 @@ extracted, one thread each.
 | sweep_2g0, largest step | tt | 90477a6 | 2.145 deg at code 20, against 2.1 (2.06 without the loop) | 699 |
 | sweep_1g2 | tt | 90477a6 | largest step 1.850 deg at code 7 (1.77 without the loop), model against transistors 2.50 deg against 0.7 | 1016 |
 | supply | tt | 90477a6 | 1.421 mA (1.357 without the loop) | 235 |
+| rotate | tt | 90477a6 | 3.73 deg against 6 (3.37 without the loop) | 404 |
+| model, six samples and the nominal | tt | 90477a6 | HD3 reduction 32.48 to 37.34 dB (29.86 to 61.5 without the loop), largest step with mismatch 1.571 to 1.758 deg, nominal model step 1.629 deg | 778 |
 | startup | tt, ss | 90477a6 | 94.6 and 97.4 ns against 100 (51.3 and 65.7 without the loop) | 561, 495 |
 
 The step bench starts the step at 40 ns, and at tt and ss the loop has not
