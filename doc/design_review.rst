@@ -401,3 +401,14 @@ simulation was run for the review, and the loop is not built.
        first stage, overshoot and settling at three corners) with its own
        row, within the CPU budget.
      - a duty_loop_step bench (to be built with the loop)
+
+A first cut was then built to this plan and run (note on the first cut of the
+duty-correction loop). It integrates (D1), injects at the first-stage NMOS
+gates with a 0.5 uA tail (D2, D4), senses out against a divider of the same
+rhigh (D5) and has its step bench (D6). It missed D3: the crossover is about
+6 MHz at ss and the loop is still settling at the end of the holds. It also
+showed a fault that the review did not name. A gate current moves the two
+crossings of the comparator by unequal amounts wherever the slopes of the
+summing wave differ, so the correction shifts the phase by a code-dependent
+amount, and step_2g0 (2.145 degrees) and model_agreement (2.50 degrees)
+missed. The loop is not in the design, and a second cut needs a new review.
