@@ -48,7 +48,7 @@ proc header {corner} {
         append text "pre_osdi [file join [file dirname $models] osdi $model.osdi]\n"
     }
     append text ".endc\n"
-    append text ".option seed=1 method=gear sparse\n"
+    append text ".option seed=1 method=gear klu\n"
     append text ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
     append text ".temp $temp\n"
     append text ".param vdd=$supply vdd_load=$supply\n"

@@ -18,7 +18,9 @@ vlo_qn lo_qn_s 0 pulse(0 {vdd} {3*per/4} 40p 40p {per/2-40p} {per})
 * the first 40 ps. Both devices of each switching pair then share the current
 * at the operating point, so the summing nodes start near their running common
 * mode and the core settles in about half the time of a start with every phase
-* low (note on the operating point of the benches).
+* low (note on the operating point of the benches). With mismatch at ss, KLU
+* finds no operating point from this start, so a run with mismatch samples
+* needs `.option sparse` in its deck.
 vhi_ip lo_ip_h lo_ip_s pwl(0 {vdd*rampfrom} 40p 0)
 vhi_qp lo_qp_h lo_qp_s pwl(0 {vdd*rampfrom} 40p 0)
 vhi_in lo_in_h lo_in_s pwl(0 {vdd*rampfrom} 40p 0)

@@ -17,6 +17,10 @@ DISTIP duty cycle at codes 0 and 43 held, 2.0 GHz, band 3
 .csparam supply={vdd}
 .include benches/drive.spice
 
+* SOLVER
+* At ss and band 3 KLU found this operating point only by a transient start.
+.option sparse
+
 * CODE 0 OR 43
 vc cb 0 {vdd*(1-high43)}
 xi0 code0 cb vdrv 0 sg13g2_inv_8

@@ -315,10 +315,10 @@ did about them:
        every bench, which gave the same figures about 19 % faster (sweep_1g2
        at tt, 1.7696 degrees with KLU against 1.770 without). Once the
        benches started with every LO phase high, KLU lost the operating point
-       with mismatch at ss, and a side-by-side run took the same time points
-       with either solver, so the interpolator's benches are back on Sparse.
-       The array's own configuration keeps KLU, which halves its time (note
-       on the operating point of the benches).
+       with mismatch at ss, so the model's core, whose rows run mismatch
+       samples, uses Sparse at about a quarter more time an iteration. The
+       array's own configuration now uses KLU too, which halves its time
+       (note on the operating point of the benches).
      - every bench
    * - M6. A sweep in another band and quadrant gave a largest step of 1.82
        to 1.91 degrees over the corners, a non-monotonic code at one corner

@@ -49,6 +49,11 @@ rlo_qp lo_qp_h lo_qp 50
 rlo_in lo_in_h lo_in 50
 rlo_qn lo_qn_h lo_qn 50
 
+* SOLVER
+* From this start KLU finds no operating point for most mismatch samples at
+* ss, and Sparse finds every one, at about a quarter more time an iteration.
+.option sparse
+
 * LOAD
 xload out lo_out vdd_load vss lo_driver
 vload vdd_load 0 {vdd_load}

@@ -45,13 +45,22 @@ From the high start KLU found no operating point with mismatch at ss. Every
 kind of stepping failed and ngspice reported a singular matrix at the internal
 node of a CMFB sense resistor. That failed for three samples of three on the
 core and two of three on the whole interpolator (scratch op runs at ss, seeds
-1 to 3). Sparse found the same points directly, without stepping, and found
-the operating point of every sample that the rows use on the core (tt seeds
-1 to 12, ss and ff seeds 1 to 6). A 15 ns transient of the whole interpolator
-at ss took the same 2037 time points and 6885 iterations with either solver,
-in 97.1 CPU seconds with KLU (whose operating point needed 2946 iterations)
-and 89.8 with Sparse, two runs side by side. Sparse therefore replaces KLU in
-every bench of the interpolator.
+1 to 3), and `rshunt=1e9` did not help. Sparse found the same points directly,
+without stepping, and found the operating point of every sample that the rows
+use on the core (tt seeds 1 to 12, ss and ff seeds 1 to 6). Without mismatch
+KLU finds the high start at every corner, with stepping.
+
+Sparse costs more an iteration. A 15 ns transient of the whole interpolator
+at ss took the same 2037 time points and 6885 transient iterations with either
+solver, in 97.1 CPU seconds with KLU, whose operating point took 2946
+iterations, and 89.8 with Sparse, whose operating point took 440. That is
+about 9.9 ms an iteration with KLU and 12.3 with Sparse. A CI run with Sparse
+in every bench (commit 633d49a, 176.2 CPU minutes) confirmed it: rotation took
+1259 CPU seconds against 1090 with KLU, and start-up, whose benches did not
+change otherwise, 1979 against 1291. So the model's core, whose sample rows
+need the operating point with mismatch, carries `.option sparse`, and every
+other bench of the interpolator stays on KLU. A run of a whole-interpolator
+bench with mismatch samples needs the same option in its deck.
 
 The array's own configuration goes the other way. Its DC sweep of the unit
 currents runs on the array extracted with wire resistance (about 9000
