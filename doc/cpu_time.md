@@ -5,11 +5,87 @@ Each bench run is one ngspice run on one thread, or for the model and the
 `.ci/run` must stay within 150 minutes of user CPU time, because a machine of
 this project's kind may have two cores and CI's limit is 120 minutes.
 
+## CI run of commit 64e80b3
+
+This is the present CI. The benches start with every LO phase high and hold
+their first code for 30 ns (20 ns in rotation), the common-mode step runs on
+the core without the decoder, the model's core and duty_2g0 use Sparse, and
+every other bench and the array's configuration use KLU (note on the
+operating point of the benches). `.ci/run` ran in a fresh clone with an empty
+HOME on an otherwise idle machine of 8 cores, with `signoff run` on 4 of
+them. It took 46.6 minutes of wall time and 168.8 minutes of user CPU time,
+against 150, and exited 0.
+
+| Bench | Runs | CPU time (s) |
+|---|---|---|
+| model | 25 | 2537 |
+| sweep_1g2, with the model | 3 | 2092 |
+| startup | 3 | 1761 |
+| rotate | 3 | 1263 |
+| sweep_1g0 | 1 | 690 |
+| sweep_2g0 | 1 | 506 |
+| duty_2g0 | 1 | 349 |
+| cmfb_step (core without the decoder) | 3 | 283 |
+| supply | 1 | 169 |
+| cmfb, headroom | 7 | 58 |
+| dac_units (array configuration) | 12 | 166 |
+
+The runs of the interpolator add up to 162 minutes, the planted faults took
+109 s of wall time and the array's configuration about a minute. By the run
+lengths the changes since the run of commit c09ad3e save about 20 CPU
+minutes: 30 ns of each sweep at 1.2 GHz and 10 ns of the others, 10 ns of
+each rotation, half of each common-mode step and 7 minutes of the array's
+configuration. The measured total fell by 18 minutes less the duty row that
+left CI, but the benches that did not change took longer than in that run.
+Start-up, identical in both, took 1761 CPU seconds against 1291, and rotation
+1263 against 1090 although its run is 12 % shorter. The spread from one CI run
+to the next is therefore as large as the savings, and the total stays over
+150 minutes:
+
+- The model rows need 25 runs of `model`, about 101 CPU seconds each against
+  the 72 planned. The model's core needs Sparse for its operating point with
+  mismatch, at about a quarter more time an iteration than KLU.
+- sweep_1g2 runs the model beside its sweep at every corner.
+- Start-up and rotation at three corners take 50 minutes together, and
+  neither has a hold left to shorten: start-up must run past its 100 ns limit,
+  and each rotation point needs eight cycles after a quadrant change.
+
+## CI run of commit 633d49a
+
+This run had the benches' start with every LO phase high and the shorter first
+holds (note on the operating point of the benches), the common-mode step on
+the core without the decoder, KLU in the array's own configuration, and
+Sparse in every bench of the interpolator. `.ci/run` ran in a fresh clone with
+an empty HOME on an otherwise idle machine of 8 cores, with `signoff run` on 4
+of them. It took 48.8 minutes of wall time and 176.2 minutes of user CPU time,
+and exited 0.
+
+| Bench | Runs | CPU time (s) |
+|---|---|---|
+| sweep_1g2, with the model | 3 | 2488 |
+| model | 25 | 2452 |
+| startup | 3 | 1979 |
+| rotate | 3 | 1259 |
+| sweep_1g0 | 1 | 649 |
+| sweep_2g0 | 1 | 464 |
+| duty_2g0 | 1 | 306 |
+| cmfb_step (core without the decoder) | 3 | 304 |
+| supply | 1 | 167 |
+| cmfb, headroom | 7 | 77 |
+| dac_units (array configuration) | 12 | 162 |
+
+The runs of the interpolator add up to 169 minutes. Sparse costs about a
+quarter more time an iteration than KLU, which took back most of what the
+shorter holds saved: start-up, whose benches changed only in the solver, took
+1979 CPU seconds against 1291, and rotation 1259 against 1090 despite its
+shorter hold. The array's configuration fell from about 10 to under 3 CPU
+minutes with KLU. The next run went back to KLU wherever the operating point
+allows it.
+
 ## CI run of commit c09ad3e
 
-This is the present CI, less the duty row with mismatch, which left CI after
-this run. `.ci/run` ran in a fresh clone with an empty HOME on an otherwise
-idle machine of 8 cores, with `signoff run` on 4 of them. It took 50.4
+This run still had the duty row with mismatch, which left CI after it.
+`.ci/run` ran in a fresh clone with an empty HOME on an otherwise idle machine of 8 cores, with `signoff run` on 4 of them. It took 50.4
 minutes of wall time and 187.0 minutes of user CPU time, against 150.
 
 | Bench | Runs | CPU time (s) |

@@ -164,7 +164,7 @@ Notes on the table:
 - The supply current is specified at 1.2 GHz only. It grows with the band, because the DAC current follows the band and the switching current follows the LO frequency, and at 2.0 GHz it is 1.976 mA.
 - The LO pin charge over vdd is a load of about 72 fF on each LO pin, the 20 fF wire estimate of the top level included.
 - The headroom rows are specified at ss and ff, and the typical figures come from a run at tt. The bias row is not met at any corner, and its typical figure is larger than its maximum because tt has more margin than ss and ff.
-- The HD3 reduction with mismatch misses in one sample at tt (29.86 dB) and two at ss (23.35 and 28.13 dB), whose halves run at unequal duty away from 50 %. At ss the model's block run also reads code 0 before it settles, so its ss law leans (note on the model's block run at the slow corner).
+- The HD3 reduction with mismatch misses in one sample at tt (29.86 dB) and two at ss (23.35 and 28.13 dB), whose halves run at unequal duty away from 50 %.
 - The ff figures of the model in CI c09ad3e were wrong in two samples, whose measured phases crossed 360 degrees. They come from sim 3efc5b5, after the fix.
 - The specification also sets stretch rows of 1.6 degrees at 1.2 GHz and 33 dB of HD3 reduction. Neither is reached, and they gate nothing.
 
@@ -231,10 +231,9 @@ A code change while the LO runs leaves a differential offset on the summing node
 These stand as open items of the sign-off, each with its best figure:
 
 - HD3 reduction with mismatch misses in one sample of six at tt (29.86 dB) and two at ss (23.35 and 28.13 dB) against 30 dB, and is met at ff. The cause is the duty error below.
-- The duty cycle with mismatch at 2.0 GHz and ss misses in 5 of 12 figures of six samples (43.91 to 51.32 %, core without the decoder, CI c09ad3e). Sizing halved the spread of the comparator and buffer, and the rest needs a duty-correction loop, a change of the architecture that is reviewed (Design review, Review of a duty-correction loop) and not built. The row runs with `make duty-mismatch`, outside CI.
+- The duty cycle with mismatch at 2.0 GHz and ss misses in 5 of 12 figures of six samples (43.91 to 51.32 %, core without the decoder, CI c09ad3e). Sizing halved the spread of the comparator and buffer, and the rest needs a duty-correction loop. A first cut of the reviewed loop brought the duty of the same samples to one figure of twelve outside and the HD3 reduction at tt to 32.5 dB or more, but it settles too slowly and its correction moves the phase by a code-dependent amount, so step_2g0 and the model's agreement missed. It is not in the design (note on the first cut of the duty-correction loop). The row runs with `make duty-mismatch`, outside CI.
 - The code-step rows of the project ask 0.14 degree two cycles after a step from 0 to 43 and from 63 to 0. The best figures are those of the section above. Their benches run outside CI with `make step-hold`.
 - The bias mirrors and cascodes keep 22.4 mV at ff and 22.6 mV at ss against the 50 mV of their row. Each bias device is in saturation, but each cascoded diode shares about 55 mV between two devices at ff, and a change of topology is needed (note on the bias cascodes).
 - The sweep lags the settled phase by up to 0.55 degree at tt and 0.71 at ss against the aim of 0.14 degree for the code-change path, after three recorded attempts.
 - With fast devices at 85 °C and 1.08 V, a crossing outside the locked corners, the switching pair keeps 82.3 mV against 85 (schematic, crossed-corner note).
-- The model's block run reads code 0 before it settles at ss, so the model's ss law leans.
 - A whole CI run took 187 minutes of user CPU time (CI c09ad3e), against the 150 minutes of the DISTIP architecture (Budgets).
