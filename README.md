@@ -37,7 +37,7 @@ buffer drives the PA LO driver.
 
 ## Results
 
-The figures below come from the CI run of commit c09ad3e (`.ci/run` in a
+The figures below come from the CI run of commit 64e80b3 (`.ci/run` in a
 fresh clone). The DAC unit array is drawn and extracted (capacitance) in every
 bench of the whole interpolator, and with wire resistance in the array's own
 row. Every other block is simulated from its SPICE schematic. The model rows
@@ -49,15 +49,15 @@ signoff/pending with their causes.
 |---|---|---|---|---|---|
 | Largest step, 1.2 GHz, band 1 | 1.9 deg | 1.77 | 1.80 | 1.85 | extracted array, sweep_1g2 |
 | Largest step, 1.0 GHz, band 0 | 2.1 deg | 1.86 |  |  | extracted array, sweep_1g0 |
-| Largest step, 2.0 GHz, band 3 | 2.1 deg | 2.06 |  |  | extracted array, sweep_2g0 |
-| Duty cycle, 2.0 GHz, codes 0 and 43 held | 47 to 53 % |  | 49.19, 49.23 |  | extracted array, duty_2g0 |
-| Duty cycle with mismatch, codes 0 and 43, own row (outside CI since) | 47 to 53 % |  | 43.91 to 51.32 (6 samples, 12 figures) |  | extracted array, core without the decoder, duty_core_2g0 |
-| Supply current, 1.2 GHz, code 43 | 1.7 mA | 1.357 |  |  | extracted array, supply |
-| Rotation error, k = 0 and 32 of each quadrant | 6 deg | 3.37 | 4.15 | 3.96 | extracted array, rotate |
+| Largest step, 2.0 GHz, band 3 | 2.1 deg | 2.05 |  |  | extracted array, sweep_2g0 |
+| Duty cycle, 2.0 GHz, codes 0 and 43 held | 47 to 53 % |  | 49.18, 49.21 |  | extracted array, duty_2g0 |
+| Duty cycle with mismatch, codes 0 and 43, own row (outside CI, CI run of commit c09ad3e) | 47 to 53 % |  | 43.91 to 51.32 (6 samples, 12 figures) |  | extracted array, core without the decoder, duty_core_2g0 |
+| Supply current, 1.2 GHz, code 43 | 1.7 mA | 1.354 |  |  | extracted array, supply |
+| Rotation error, k = 0 and 32 of each quadrant | 6 deg | 3.32 | 4.33 | 3.79 | extracted array, rotate |
 | CMFB phase margin (Tian) | 45 deg | 82.0 | 79.6 | 86.7 | extracted array, cmfb |
 | CMFB common-mode error | 50 mV | 1.5 | 1.9 | 7.4 | extracted array, cmfb |
-| Common-mode step, settling to 5 mV | 16.7 ns | 2.5 | 0.0 | 4.2 | extracted array, cmfb_step |
-| Common-mode step, lasting shift | 50 mV | -35.3 | -15.8 | -39.2 | extracted array, cmfb_step |
+| Common-mode step, settling to 5 mV | 16.7 ns | 1.7 | 1.7 | 1.7 | extracted array, cmfb_step |
+| Common-mode step, lasting shift | 50 mV | -31.8 | -28.8 | -34.0 | extracted array, cmfb_step |
 | Start-up settling | 100 ns | 51.3 | 65.7 | 42.0 | extracted array, startup |
 | Headroom of the switching pair, bands 0 and 3 | 85 mV |  | 187.7, 185.8 | 89.1, 91.0 | extracted array, headroom |
 | Headroom of the PMOS loads, bands 0 and 3 | 85 mV |  | 227.7, 237.8 | 86.2, 101.1 | extracted array, headroom |
@@ -66,38 +66,37 @@ signoff/pending with their causes.
 | Unit-current spread, 12 samples | 3 % | 1.63 to 2.07 |  |  | extracted array with wire resistance, dac_units |
 | Largest step of the model, nominal (own row) | 1.9 deg | 1.64 |  |  | model |
 | Largest step with mismatch | 2.1 deg | 1.60 to 1.73 (12 samples) |  |  | model |
-| HD3 reduction with mismatch | 30 dB | 29.9 to 61.5 (6 samples) | 23.3 to 43.9 (6 samples) | 32.7 to 50.5 (6 samples, signoff sim on commit 3efc5b5) | model |
-| Model against transistors | 0.7 deg | 0.69 |  |  | model against the sweep_1g2 transient |
+| HD3 reduction with mismatch | 30 dB | 29.9 to 52.0 (6 samples) | 27.3 to 39.4 (6 samples) | 33.4 to 41.5 (6 samples) | model |
+| Model against transistors | 0.7 deg | 0.62 |  |  | model against the sweep_1g2 transient |
 
 The array passes its own sign-off (DRC, LVS, extraction, unit spread and the
 planted layout fault), and the two planted circuit faults of the interpolator
 (the CMFB inputs swapped, one DAC unit at half length) are caught. Every
 transistor row of the specification is met at every corner where it is
 stated, and so are the model's step with mismatch and its agreement with the
-transistors (0.69 degree against 0.7, with little margin). Three rows are
-open:
+transistors (0.62 degree against 0.7). Three rows are open:
 
-- HD3 reduction with mismatch misses in one sample at tt (29.86 dB) and two at
-  ss (23.35 and 28.13 dB). Those samples drive the two halves at unequal duty
+- HD3 reduction with mismatch misses in one sample at tt (29.93 dB) and two at
+  ss (27.31 and 29.84 dB). Those samples drive the two halves at unequal duty
   away from 50 %, the cause of the next item.
 - The duty cycle with mismatch misses in 5 of 12 figures of six samples at ss
-  (43.91 to 51.32 %). Sizing halved the spread of the comparator and buffer,
-  and the rest needs a duty-correction loop, whose plan a fresh review found
-  must integrate and settle within the holds (design review, D1 to D6). It is
-  not built, and the row runs with `make duty-mismatch` outside CI.
+  (43.91 to 51.32 %). Sizing halved the spread of the comparator and buffer.
+  A first cut of the reviewed duty-correction loop left one figure of twelve
+  outside and met the HD3 row at tt, but it settles too slowly and its
+  correction moves the phase by a code-dependent amount, so the 2.0 GHz step
+  and the model's agreement missed. It is not in the design (note on the first
+  cut of the duty-correction loop), and the row runs with `make duty-mismatch`
+  outside CI.
 - The margin of the bias mirrors and cascodes is 22 mV against the own row's
   50. Every bias device saturates at every corner and crossing, and more
   margin needs a change of topology.
 
-At ff the model's figures of the CI run were wrong in two samples, whose
-phases crossed 360 degrees between measured codes (largest step 28.46
-degrees). The runner now unwraps them, and the ff figures in the table come
-from `signoff sim` of the model at ff with six samples after that fix. The
-whole CI run was not repeated after it, nor after the duty row left CI. The
-CPU time of the CI run was 187 minutes against 150 (note on CPU time,
-signoff/pending), and the model's block run still leans at ss (note on the
-model's block run at the slow corner). The stretch rows are not reached
-(1.85 degrees at ff against 1.6, and 23.3 dB at ss against 33).
+The benches start with every LO phase high, so the core settles within about
+22 cycles at every corner (note on the operating point of the benches), and
+the model no longer leans at ss (0.89 degree from the sweep there, against
+5.3 before). The CPU time of the CI run was 168.8 minutes against 150 (note on
+CPU time, signoff/pending). The stretch rows are not reached (1.85 degrees at
+ff against 1.6, and 27.3 dB at ss against 33).
 
 The design failure notes in doc/failures/ give the causes and the attempts,
 and the design review in doc/ keeps the findings of each review with the run

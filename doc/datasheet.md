@@ -122,41 +122,41 @@ Min and max are taken over the corners, bands or samples in the conditions colum
 
 | Run | What was run |
 |---|---|
+| CI 64e80b3 | `.ci/run` of commit 64e80b3 in a fresh clone |
 | CI c09ad3e | `.ci/run` of commit c09ad3e in a fresh clone |
-| sim 3efc5b5 | `signoff sim` of model at ff with 6 samples on commit 3efc5b5, after the runner unwraps measured phases |
 | sim c09ad3e | `make datasheet-runs` (supply at tt, `--at band=N`) on the circuits of commit c09ad3e |
 | sim 1cb6fba | `signoff sim` of headroom at tt, bands 0 and 3, on commit 1cb6fba, whose bias and summer are those of commit c09ad3e |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Bench, run |
 |---|---|---|---|---|---|---|---|---|
-| Largest phase step | 1.2 GHz, band 1, quadrant 0, tt, ss, ff | 1.77 | 1.77 | 1.85 | deg | at most 1.9, each corner | extracted | sweep_1g2, CI c09ad3e |
-| Largest phase step | 1.0 GHz, band 0, tt | | 1.86 | | deg | at most 2.1 | extracted | sweep_1g0, CI c09ad3e |
-| Largest phase step | 2.0 GHz, band 3, tt | | 2.06 | | deg | at most 2.1 | extracted | sweep_2g0, CI c09ad3e |
-| Mean phase step | 1.2 GHz, band 1, tt, ss, ff | 1.406 | 1.413 | 1.415 | deg | | extracted | sweep_1g2, CI c09ad3e |
-| Output duty cycle | 2.0 GHz, band 3, ss, codes 0 and 43 held | 49.19 | | 49.23 | % | 47 to 53 | extracted | duty_2g0, CI c09ad3e |
+| Largest phase step | 1.2 GHz, band 1, quadrant 0, tt, ss, ff | 1.77 | 1.77 | 1.85 | deg | at most 1.9, each corner | extracted | sweep_1g2, CI 64e80b3 |
+| Largest phase step | 1.0 GHz, band 0, tt | | 1.86 | | deg | at most 2.1 | extracted | sweep_1g0, CI 64e80b3 |
+| Largest phase step | 2.0 GHz, band 3, tt | | 2.05 | | deg | at most 2.1 | extracted | sweep_2g0, CI 64e80b3 |
+| Mean phase step | 1.2 GHz, band 1, tt, ss, ff | 1.406 | 1.412 | 1.414 | deg | | extracted | sweep_1g2, CI 64e80b3 |
+| Output duty cycle | 2.0 GHz, band 3, ss, codes 0 and 43 held | 49.18 | | 49.21 | % | 47 to 53 | extracted | duty_2g0, CI 64e80b3 |
 | Output duty cycle with mismatch | as above, 6 samples, core without the decoder | 43.91 | | 51.32 | % | 47 to 53 | extracted | duty_core_2g0, CI c09ad3e |
-| Output duty cycle across the sweep | 1.2 GHz, band 1, tt, ss, ff, codes 0 to 63 | 49.59 | | 50.31 | % | | extracted | sweep_1g2, CI c09ad3e |
-| Supply current | 1.2 GHz, band 1, code 43, tt | | 1.357 | | mA | at most 1.7 | extracted | supply, CI c09ad3e |
+| Output duty cycle across the sweep | 1.2 GHz, band 1, tt, ss, ff, codes 0 to 63 | 49.60 | | 50.31 | % | | extracted | sweep_1g2, CI 64e80b3 |
+| Supply current | 1.2 GHz, band 1, code 43, tt | | 1.354 | | mA | at most 1.7 | extracted | supply, CI 64e80b3 |
 | Supply current | 1.0 GHz, band 0, code 43, tt | | 1.174 | | mA | | extracted | supply, sim c09ad3e |
 | Supply current | 1.58 GHz, band 2, code 43, tt | | 1.648 | | mA | | extracted | supply, sim c09ad3e |
 | Supply current | 2.0 GHz, band 3, code 43, tt | | 1.976 | | mA | | extracted | supply, sim c09ad3e |
 | LO pin charge, rising to falling edge | lo_ip and lo_qp, tt, every band | 86.0 | 86.3 | 86.5 | fC | | extracted | supply, sim c09ad3e |
-| Rotation error | 1.2 GHz, codes 0 and 32 of each quadrant, tt, ss, ff | 3.37 | 3.37 | 4.15 | deg | at most 6 | extracted | rotate, CI c09ad3e |
-| CMFB phase margin (Tian) | tt, ss, ff | 79.6 | 82.0 | 86.7 | deg | at least 45 | extracted | cmfb, CI c09ad3e |
-| CMFB crossover | tt, ss, ff | 35.3 | 37.4 | 38.8 | MHz | | extracted | cmfb, CI c09ad3e |
-| Start-up settling | 10 ns supply ramp, LO running, tt, ss, ff | 42.0 | 51.3 | 65.7 | ns | at most 100 | extracted | startup, CI c09ad3e |
+| Rotation error | 1.2 GHz, codes 0 and 32 of each quadrant, tt, ss, ff | 3.32 | 3.32 | 4.33 | deg | at most 6 | extracted | rotate, CI 64e80b3 |
+| CMFB phase margin (Tian) | tt, ss, ff | 79.6 | 82.0 | 86.7 | deg | at least 45 | extracted | cmfb, CI 64e80b3 |
+| CMFB crossover | tt, ss, ff | 35.3 | 37.4 | 38.8 | MHz | | extracted | cmfb, CI 64e80b3 |
+| Start-up settling | 10 ns supply ramp, LO running, tt, ss, ff | 42.0 | 51.3 | 65.7 | ns | at most 100 | extracted | startup, CI 64e80b3 |
 | Headroom, switching pair | code 32, ss, ff, bands 0 and 3 | 89.1 | 134.3 | 187.7 | mV | at least 85 | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
 | Headroom, PMOS loads | as above | 86.2 | 156.5 | 237.8 | mV | at least 85 | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
 | Headroom, DAC unit sources | as above | 88.1 | 219.9 | 476.4 | mV | at least 50 | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
 | Headroom, bias mirrors and cascodes | as above | 22.4 | 32.2 | 22.6 | mV | at least 50 | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
 | iref pin voltage | 20 uA, ss, ff | 0.530 | 0.570 | 0.612 | V | | extracted | headroom, CI c09ad3e (typical: sim 1cb6fba) |
 | Unit-current spread, sigma over mean | band 1, tt, 12 samples | 1.63 | | 2.07 | % | at most 3 | extracted with wire resistance | dac_units, CI c09ad3e |
-| Largest phase step, model | 1.2 GHz, band 1, tt, nominal | | 1.64 | | deg | at most 1.9 (own row) | model | model, CI c09ad3e |
-| Largest phase step with mismatch, model | 1.2 GHz, band 1, tt, 12 samples | 1.60 | | 1.73 | deg | at most 2.1 | model | model, CI c09ad3e |
-| HD3 reduction, model | best code near 60 degrees, 1.2 GHz, tt, nominal | | 39.5 | | dB | | model | model, CI c09ad3e |
-| HD3 reduction with mismatch, model | as above, 6 samples at tt and ss | 23.3 | | 61.5 | dB | at least 30 | model | model, CI c09ad3e |
-| HD3 reduction with mismatch, model | as above, 6 samples at ff | 32.7 | | 50.5 | dB | at least 30 | model | model, sim 3efc5b5 |
-| Model against transistors | 64 codes of quadrant 0, 1.2 GHz, band 1, tt | | 0.69 | | deg | at most 0.7 | model and extracted | sweep_1g2, CI c09ad3e |
+| Largest phase step, model | 1.2 GHz, band 1, tt, nominal | | 1.64 | | deg | at most 1.9 (own row) | model | model, CI 64e80b3 |
+| Largest phase step with mismatch, model | 1.2 GHz, band 1, tt, 12 samples | 1.60 | | 1.73 | deg | at most 2.1 | model | model, CI 64e80b3 |
+| HD3 reduction, model | best code near 60 degrees, 1.2 GHz, tt, nominal | | 38.0 | | dB | | model | model, CI 64e80b3 |
+| HD3 reduction with mismatch, model | as above, 6 samples at tt and ss | 27.3 | | 52.0 | dB | at least 30 | model | model, CI 64e80b3 |
+| HD3 reduction with mismatch, model | as above, 6 samples at ff | 33.4 | | 41.5 | dB | at least 30 | model | model, CI 64e80b3 |
+| Model against transistors | 64 codes of quadrant 0, 1.2 GHz, band 1, tt | | 0.62 | | deg | at most 0.7 | model and extracted | sweep_1g2, CI 64e80b3 |
 
 Notes on the table:
 
@@ -164,13 +164,12 @@ Notes on the table:
 - The supply current is specified at 1.2 GHz only. It grows with the band, because the DAC current follows the band and the switching current follows the LO frequency, and at 2.0 GHz it is 1.976 mA.
 - The LO pin charge over vdd is a load of about 72 fF on each LO pin, the 20 fF wire estimate of the top level included.
 - The headroom rows are specified at ss and ff, and the typical figures come from a run at tt. The bias row is not met at any corner, and its typical figure is larger than its maximum because tt has more margin than ss and ff.
-- The HD3 reduction with mismatch misses in one sample at tt (29.86 dB) and two at ss (23.35 and 28.13 dB), whose halves run at unequal duty away from 50 %.
-- The ff figures of the model in CI c09ad3e were wrong in two samples, whose measured phases crossed 360 degrees. They come from sim 3efc5b5, after the fix.
+- The HD3 reduction with mismatch misses in one sample at tt (29.93 dB) and two at ss (27.31 and 29.84 dB), whose halves run at unequal duty away from 50 %.
 - The specification also sets stretch rows of 1.6 degrees at 1.2 GHz and 33 dB of HD3 reduction. Neither is reached, and they gate nothing.
 
 ## Plots
 
-`make plots` writes the plots below into doc/plots/ with gnuplot. It reads the spec folders left by a whole `make signoff` and the supply runs of `make datasheet-runs`, and each plot names the run it comes from. The plots kept here come from the CI run and the supply runs named in the table above.
+`make plots` writes the plots below into doc/plots/ with gnuplot. It reads the spec folders left by a whole `make signoff` and the supply runs of `make datasheet-runs`, and each plot names the run it comes from. The plots kept here come from the CI run of commit c09ad3e and the supply runs of the same commit, and were not redrawn from the later run.
 
 ![Phase against code](plots/phase.png)
 
@@ -230,10 +229,10 @@ A code change while the LO runs leaves a differential offset on the summing node
 
 These stand as open items of the sign-off, each with its best figure:
 
-- HD3 reduction with mismatch misses in one sample of six at tt (29.86 dB) and two at ss (23.35 and 28.13 dB) against 30 dB, and is met at ff. The cause is the duty error below.
+- HD3 reduction with mismatch misses in one sample of six at tt (29.93 dB) and two at ss (27.31 and 29.84 dB) against 30 dB, and is met at ff. The cause is the duty error below.
 - The duty cycle with mismatch at 2.0 GHz and ss misses in 5 of 12 figures of six samples (43.91 to 51.32 %, core without the decoder, CI c09ad3e). Sizing halved the spread of the comparator and buffer, and the rest needs a duty-correction loop. A first cut of the reviewed loop brought the duty of the same samples to one figure of twelve outside and the HD3 reduction at tt to 32.5 dB or more, but it settles too slowly and its correction moves the phase by a code-dependent amount, so step_2g0 and the model's agreement missed. It is not in the design (note on the first cut of the duty-correction loop). The row runs with `make duty-mismatch`, outside CI.
 - The code-step rows of the project ask 0.14 degree two cycles after a step from 0 to 43 and from 63 to 0. The best figures are those of the section above. Their benches run outside CI with `make step-hold`.
 - The bias mirrors and cascodes keep 22.4 mV at ff and 22.6 mV at ss against the 50 mV of their row. Each bias device is in saturation, but each cascoded diode shares about 55 mV between two devices at ff, and a change of topology is needed (note on the bias cascodes).
 - The sweep lags the settled phase by up to 0.55 degree at tt and 0.71 at ss against the aim of 0.14 degree for the code-change path, after three recorded attempts.
 - With fast devices at 85 °C and 1.08 V, a crossing outside the locked corners, the switching pair keeps 82.3 mV against 85 (schematic, crossed-corner note).
-- A whole CI run took 187 minutes of user CPU time (CI c09ad3e), against the 150 minutes of the DISTIP architecture (Budgets).
+- A whole CI run took 168.8 minutes of user CPU time (CI 64e80b3), against the 150 minutes of the DISTIP architecture (Budgets).
