@@ -334,7 +334,12 @@ did about them:
        (note on the residue of a large code step), the sign-off on half of
        the cores, and the duty row with mismatch moved to `make
        duty-mismatch`. With the model the CI run of commit c09ad3e still took
-       187 CPU minutes (note on CPU time).
+       187 CPU minutes. The benches then started with every LO phase high,
+       which let the first holds shrink, the common-mode step moved to the
+       core without the decoder and the array's configuration to KLU. The CI
+       run of commit 64e80b3 took 168.8 CPU minutes, within the 180 that CI
+       must never pass and still over 150, with the model's 25 runs and the
+       sweeps as the largest shares (note on CPU time).
      - the CPU-time note; ci_time (pending)
 
 Review of a duty-correction loop

@@ -81,8 +81,10 @@ summer, the comparator and the buffer into the PA LO driver, driven by the LO
 through 50 ohm with 40 ps edges as in the other benches. The decoder is left
 out. Every LO phase is held high at the operating point and falls to its wave in
 the first 40 ps, as in the other benches, so code 0 settles within 0.03
-degree in 23 cycles at tt, ss and ff (note on the operating point of the
-benches). Each steering gate is driven through 1 kohm from a source per code
+degree in 23 cycles at tt, ss and ff. From this start KLU finds no operating
+point for most mismatch samples at ss, so the core runs on Sparse (note on the
+operating point of the benches). In the CI run of commit 64e80b3 the model
+read 0.62 degree from the sweep at tt, 0.89 at ss and 0.62 at ff. Each steering gate is driven through 1 kohm from a source per code
 change with 40 ps edges. The steering edges start 117 ps after the lo_ip
 source edge, so the units move close to where the decoder moves them in the
 sweeps (106 to 131 ps after lo_ip at the core, note on the sweep phase
