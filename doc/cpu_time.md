@@ -85,8 +85,9 @@ allows it.
 ## CI run of commit c09ad3e
 
 This run still had the duty row with mismatch, which left CI after it.
-`.ci/run` ran in a fresh clone with an empty HOME on an otherwise idle machine of 8 cores, with `signoff run` on 4 of them. It took 50.4
-minutes of wall time and 187.0 minutes of user CPU time, against 150.
+`.ci/run` ran in a fresh clone with an empty HOME on an otherwise idle
+machine of 8 cores, with `signoff run` on 4 of them. It took 50.4 minutes of
+wall time and 187.0 minutes of user CPU time, against 150.
 
 | Bench | Runs | CPU time (s) |
 |---|---|---|
