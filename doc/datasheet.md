@@ -124,7 +124,7 @@ Min and max are taken over the corners, bands or samples in the conditions colum
 |---|---|
 | CI 64e80b3 | `.ci/run` of commit 64e80b3 in a fresh clone |
 | CI c09ad3e | `.ci/run` of commit c09ad3e in a fresh clone |
-| sim c09ad3e | `make datasheet-runs` (supply at tt, `--at band=N`) on the circuits of commit c09ad3e |
+| sim 64e80b3 | `make datasheet-runs` (supply at tt, `--at band=N`) on commit 64e80b3 |
 | sim 1cb6fba | `signoff sim` of headroom at tt, bands 0 and 3, on commit 1cb6fba, whose bias and summer are those of commit c09ad3e |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Bench, run |
@@ -137,10 +137,10 @@ Min and max are taken over the corners, bands or samples in the conditions colum
 | Output duty cycle with mismatch | as above, 6 samples, core without the decoder | 43.91 | | 51.32 | % | 47 to 53 | extracted | duty_core_2g0, CI c09ad3e |
 | Output duty cycle across the sweep | 1.2 GHz, band 1, tt, ss, ff, codes 0 to 63 | 49.60 | | 50.31 | % | | extracted | sweep_1g2, CI 64e80b3 |
 | Supply current | 1.2 GHz, band 1, code 43, tt | | 1.354 | | mA | at most 1.7 | extracted | supply, CI 64e80b3 |
-| Supply current | 1.0 GHz, band 0, code 43, tt | | 1.174 | | mA | | extracted | supply, sim c09ad3e |
-| Supply current | 1.58 GHz, band 2, code 43, tt | | 1.648 | | mA | | extracted | supply, sim c09ad3e |
-| Supply current | 2.0 GHz, band 3, code 43, tt | | 1.976 | | mA | | extracted | supply, sim c09ad3e |
-| LO pin charge, rising to falling edge | lo_ip and lo_qp, tt, every band | 86.0 | 86.3 | 86.5 | fC | | extracted | supply, sim c09ad3e |
+| Supply current | 1.0 GHz, band 0, code 43, tt | | 1.170 | | mA | | extracted | supply, sim 64e80b3 |
+| Supply current | 1.58 GHz, band 2, code 43, tt | | 1.646 | | mA | | extracted | supply, sim 64e80b3 |
+| Supply current | 2.0 GHz, band 3, code 43, tt | | 1.975 | | mA | | extracted | supply, sim 64e80b3 |
+| LO pin charge, rising to falling edge | lo_ip and lo_qp, tt, every band | 86.0 | 86.4 | 86.5 | fC | | extracted | supply, sim 64e80b3 |
 | Rotation error | 1.2 GHz, codes 0 and 32 of each quadrant, tt, ss, ff | 3.32 | 3.32 | 4.33 | deg | at most 6 | extracted | rotate, CI 64e80b3 |
 | CMFB phase margin (Tian) | tt, ss, ff | 79.6 | 82.0 | 86.7 | deg | at least 45 | extracted | cmfb, CI 64e80b3 |
 | CMFB crossover | tt, ss, ff | 35.3 | 37.4 | 38.8 | MHz | | extracted | cmfb, CI 64e80b3 |
@@ -161,7 +161,7 @@ Min and max are taken over the corners, bands or samples in the conditions colum
 Notes on the table:
 
 - The mean step is the phase change from code 0 to code 63 over 63 codes, against a nominal 1.406 degrees.
-- The supply current is specified at 1.2 GHz only. It grows with the band, because the DAC current follows the band and the switching current follows the LO frequency, and at 2.0 GHz it is 1.976 mA.
+- The supply current is specified at 1.2 GHz only. It grows with the band, because the DAC current follows the band and the switching current follows the LO frequency, and at 2.0 GHz it is 1.975 mA.
 - The LO pin charge over vdd is a load of about 72 fF on each LO pin, the 20 fF wire estimate of the top level included.
 - The headroom rows are specified at ss and ff, and the typical figures come from a run at tt. The bias row is not met at any corner, and its typical figure is larger than its maximum because tt has more margin than ss and ff.
 - The HD3 reduction with mismatch misses in one sample at tt (29.93 dB) and two at ss (27.31 and 29.84 dB), whose halves run at unequal duty away from 50 %.
@@ -169,7 +169,7 @@ Notes on the table:
 
 ## Plots
 
-`make plots` writes the plots below into doc/plots/ with gnuplot. It reads the spec folders left by a whole `make signoff` and the supply runs of `make datasheet-runs`, and each plot names the run it comes from. The plots kept here come from the CI run of commit c09ad3e and the supply runs of the same commit, and were not redrawn from the later run.
+`make plots` writes the plots below into doc/plots/ with gnuplot. It reads the spec folders left by a whole `make signoff` and the supply runs of `make datasheet-runs`, and each plot names the run it comes from. The plots kept here come from CI 64e80b3 and sim 64e80b3.
 
 ![Phase against code](plots/phase.png)
 
