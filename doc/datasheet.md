@@ -67,14 +67,14 @@ The crossed corners put the pin between 0.530 and 0.607 V (crossed-corner note).
 
 ### LO inputs
 
-The benches drive each LO pin from a pulse source with 40 ps edges through 50 ohm. The load of a pin is given as the charge that the source delivers from its rising edge to its falling edge, and as that charge over vdd. The block contains 20 fF of estimated route on each pin. The figures are from the supply testbench at tt, code 43, quadrant 0, in `signoff sim` with `--at band=N` on the circuits of commit c09ad3e (`make datasheet-runs`, schematic blocks with the DAC array extracted):
+The benches drive each LO pin from a pulse source with 40 ps edges through 50 ohm. The load of a pin is given as the charge that the source delivers from its rising edge to its falling edge, and as that charge over vdd. The block contains 20 fF of estimated route on each pin. The figures are from the supply testbench at tt, code 43, quadrant 0, in `signoff sim` with `--at band=N` on commit 64e80b3 (`make datasheet-runs`, schematic blocks with the DAC array extracted):
 
 | Band, LO | lo_ip charge (fC) | lo_qp charge (fC) | lo_ip load (fF) |
 |---|---|---|---|
 | 0, 1.00 GHz | 86.0 | 86.0 | 71.7 |
-| 1, 1.20 GHz | 86.5 | 86.3 | 72.1 |
-| 2, 1.58 GHz | 86.0 | 86.1 | 71.7 |
-| 3, 2.00 GHz | 86.3 | 86.2 | 71.9 |
+| 1, 1.20 GHz | 86.5 | 86.3 | 72.0 |
+| 2, 1.58 GHz | 86.0 | 86.2 | 71.7 |
+| 3, 2.00 GHz | 86.2 | 86.2 | 71.8 |
 
 The charge hardly moves with frequency, so a pin acts as a capacitance of about 72 fF.
 
