@@ -54,12 +54,14 @@ Sparse costs more an iteration. A 15 ns transient of the whole interpolator
 at ss took the same 2037 time points and 6885 transient iterations with either
 solver, in 97.1 CPU seconds with KLU, whose operating point took 2946
 iterations, and 89.8 with Sparse, whose operating point took 440. That is
-about 9.9 ms an iteration with KLU and 12.3 with Sparse. A CI run with Sparse
-in every bench (commit 633d49a, 176.2 CPU minutes) confirmed it: rotation took
-1259 CPU seconds against 1090 with KLU, and start-up, whose benches did not
-change otherwise, 1979 against 1291. So the model's core, whose sample rows
-need the operating point with mismatch, carries `.option sparse`, and every
-other bench of the interpolator stays on KLU. A run of a whole-interpolator
+about 9.9 ms an iteration with KLU and 12.3 with Sparse. The whole CI runs
+do not separate the two solvers from their spread. With Sparse in every bench
+(commit 633d49a) start-up took 1979 CPU seconds and rotation 1259, with KLU
+again (commit 64e80b3) 1761 and 1263, and in an earlier KLU run (commit
+c09ad3e, before the shorter rotation hold) 1291 and 1090. On the side-by-side
+figures the model's core, whose sample rows need the operating point with
+mismatch, carries `.option sparse`, and every other bench of the interpolator
+stays on KLU. A run of a whole-interpolator
 bench with mismatch samples needs the same option in its deck.
 
 The array's own configuration goes the other way. Its DC sweep of the unit
