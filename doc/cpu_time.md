@@ -74,13 +74,13 @@ and exited 0.
 | cmfb, headroom | 7 | 77 |
 | dac_units (array configuration) | 12 | 162 |
 
-The runs of the interpolator add up to 169 minutes. Sparse costs about a
-quarter more time an iteration than KLU, which took back most of what the
-shorter holds saved: start-up, whose benches changed only in the solver, took
-1979 CPU seconds against 1291, and rotation 1259 against 1090 despite its
-shorter hold. The array's configuration fell from about 10 to under 3 CPU
-minutes with KLU. The next run went back to KLU wherever the operating point
-allows it.
+The runs of the interpolator add up to 169 minutes. Start-up, whose benches
+changed only in the solver, took 1979 CPU seconds against 1291 in the run of
+commit c09ad3e, and rotation 1259 against 1090 despite its shorter hold. A
+side-by-side run put Sparse at about a quarter more time an iteration than KLU
+(note on the operating point of the benches), so the next run went back to
+KLU wherever the operating point allows it. The array's configuration fell
+from about 10 to under 3 CPU minutes with KLU.
 
 ## CI run of commit c09ad3e
 
