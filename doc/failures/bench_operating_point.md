@@ -36,8 +36,9 @@ phase high for the first 4 or 8 cycles does not help, because the slow nodes
 have no time to move in those cycles.
 
 The whole interpolator with the decoder (hold_1g2 at code 0 with the inner
-nodes saved, `signoff sim ... --at code=0` at tt, ss and ff) settles the same
-way from the high start, within 0.03 degree from cycle 21.
+nodes saved, `signoff sim ... --at code=0` at tt, ss and ff, same work tree,
+KLU) settles the same way from the high start, within about 0.1 degree from
+cycle 21 and within 0.03 from cycle 36 at every corner.
 
 ## Solver
 
@@ -64,6 +65,12 @@ mismatch, carries `.option sparse`, and every other bench of the interpolator
 stays on KLU. A run of a whole-interpolator
 bench with mismatch samples needs the same option in its deck.
 
+duty_2g0 is the one nominal exception. At ss and band 3 KLU found its
+operating point from the high start only by ngspice's transient start, after
+gmin and source stepping failed (`signoff sim ... duty_2g0 --corner ss`,
+work tree of commit 64e80b3 before the option was added), while Sparse found it by gmin stepping. Its
+deck therefore carries `.option sparse` too.
+
 The array's own configuration goes the other way. Its DC sweep of the unit
 currents runs on the array extracted with wire resistance (about 9000
 resistors), where the solver rather than the devices sets the time. KLU ran
@@ -83,12 +90,14 @@ KLU.
   Against the previous holds (60 ns at 1.2 GHz, 40 ns at 1.0 and 2.0 GHz, low
   start) the 64 phases of each sweep moved by at most 0.07 degree and the steps
   by at most 0.06 (sweep_1g0 and sweep_2g0 at tt, sweep_1g2 at tt, ss and ff,
-  against the CI run of commit 4bf335a). The largest steps read 1.8598 against
+  `signoff sim` in the work tree of commit 8f602e8 with KLU, schematic blocks
+  with the DAC array extracted, against the CI run of commit 4bf335a). The CI
+  run of commit 64e80b3 gave the same largest steps. The largest steps read 1.8598 against
   1.8629 degrees at 1.0 GHz, 2.0478 against 2.0623 at 2.0 GHz, and 1.7683,
   1.8004 and 1.8514 against 1.7683, 1.7997 and 1.8536 at 1.2 GHz.
 - The rotation error read 3.32, 4.33 and 3.79 degrees at tt, ss and ff
-  against 3.37, 4.15 and 3.96 from the 30 ns low start (`signoff sim
-  signoff/distip.toml rotate --corner tt,ss,ff`). Its first point is read in
+  against 3.37, 4.15 and 3.96 from the 30 ns low start (CI runs of commits
+  64e80b3 and c09ad3e, extracted array). Its first point is read in
   cycle 32, where the low start was still 0.1 to 0.2 degree from settled at ss
   and ff.
 - The model holds code 0 for 24 cycles instead of 28 and no longer leans at
@@ -96,5 +105,5 @@ KLU.
 - The common-mode step bench runs on the core without the decoder. Its reading
   before the step is now settled, so the lasting shift reads -28.8 mV at ss
   against -15.8 mV from the low start, which was still moving at 15 ns (tt
-  -31.8 against -35.3, ff -34.0 against -39.2, `signoff sim
-  signoff/distip.toml cmfb_step --corner tt,ss,ff`).
+  -31.8 against -35.3, ff -34.0 against -39.2, CI runs of commits 64e80b3 and
+  c09ad3e, extracted array).

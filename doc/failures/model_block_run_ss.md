@@ -140,7 +140,7 @@ operating point) has not been tried.
 The failure with mismatch was the KLU solver's, not the start's. From the
 high start KLU reported a singular matrix and no operating point for every ss
 sample tried, and Sparse found each one directly (note on the operating point
-of the benches). With Sparse in every bench the high start is back, and code 0
+of the benches). With Sparse in the model's core the high start is back, and code 0
 is held for 24 cycles, read in cycle 23, within 0.03 degree of settled at tt,
 ss and ff. `signoff sim signoff/distip.toml model --corner tt,ss,ff --samples
 0` (work tree of commit e53945b with these changes, schematic blocks and the
