@@ -72,9 +72,10 @@ signoff/pending with their causes.
 The array passes its own sign-off (DRC, LVS, extraction, unit spread and the
 planted layout fault), and the two planted circuit faults of the interpolator
 (the CMFB inputs swapped, one DAC unit at half length) are caught. Every
-transistor row of the specification is met at every corner where it is
-stated, and so are the model's step with mismatch and its agreement with the
-transistors (0.62 degree against 0.7). Three rows are open:
+transistor row of the specification is met at every corner where it is stated,
+with the rising sweep and code timing of the datasheet, and so are the model's
+step with mismatch and its agreement with the transistors (0.62 degree against
+0.7). Three rows are open:
 
 - HD3 reduction with mismatch misses in one sample at tt (29.93 dB) and two at
   ss (27.31 and 29.84 dB). Those samples drive the two halves at unequal duty

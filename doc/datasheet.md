@@ -38,7 +38,7 @@ where phi0 is 90 degrees plus the delay of the comparator and the buffer, common
 | 1 | 0 | 2 | −I (lo_in) | −Q (lo_qn) |
 | 1 | 1 | 3 | −Q (lo_qn) | +I (lo_ip) |
 
-Only phase differences between codes of one block are specified. phi0 moves with process, supply and temperature by a large part of a period. At 1.2 GHz, band 1, held code 0 sits 70.0 degrees after the lo_ip edge at tt and 185.9 degrees at ss (hold_1g2 on the circuits of commit 161dc7c, extracted, note on the sweep phase against held codes). The HD3 figures assume that both PA halves are driven at codes of the same law, the first at code 0.
+Only phase differences between codes of one block are specified. phi0 moves with process, supply and temperature by a large part of a period. The HD3 figures assume that both PA halves are driven at codes of the same law, the first at code 0.
 
 ## Ports
 
@@ -80,7 +80,17 @@ The charge hardly moves with frequency, so a pin acts as a capacitance of about 
 
 ### Static pins
 
-The code, quadrant and band pins are meant to be set before the output is used. A code change while the LO runs moves the phase to its new value over several LO cycles (see Limits of the characterisation). In the benches each static pin is driven by a kit inverter (sg13g2_inv_1). The input capacitance of these pins was not characterised.
+The code, quadrant and band pins are meant to be set before the output is used. A code change while the LO runs moves the phase to its new value over several LO cycles (see Limits of the characterisation). The input capacitance of these pins was not characterised. The benches drive them as follows:
+
+| Pins | Benches | Driver |
+|---|---|---|
+| code0..code5 | sweep_1g0, sweep_1g2, sweep_2g0, hold_1g2, duty_2g0, step_hold, step_hold_down | kit inverter sg13g2_inv_8 |
+| code0..code5 | rotate, supply, startup | kit inverter sg13g2_inv_1 |
+| code0..code5, quad0, quad1 | headroom | DC sources (code 32, quadrant 0) |
+| quad0, quad1 | every other bench of the whole interpolator | kit inverter sg13g2_inv_1 |
+| band0, band1 | every bench | DC source at vdd or 0 V |
+
+The phase-step figures come from rising code sweeps (code 0 up to 63, two LO cycles a code). Their code pins are driven by sg13g2_inv_8 from source edges of 40 ps that start 132 ps before a rising edge of the lo_ip source, so the units move near the instant where the summing waves of the old and the new code cross. A code change at another instant of the LO period, or a falling sweep, leaves a larger residue in the cycle that such a sweep reads. The largest step read then exceeds the specification's 1.9 degrees, at ss and ff for rising codes changed at the lo_ip edge and at every corner for a falling sweep. In a falling sweep the phase also steps backwards at the row boundaries, because the decoder's row lines are timed for rising codes. Held codes are not affected.
 
 ### Output
 
@@ -129,10 +139,10 @@ Min and max are taken over the corners, bands or samples in the conditions colum
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Bench, run |
 |---|---|---|---|---|---|---|---|---|
-| Largest phase step | 1.2 GHz, band 1, quadrant 0, tt, ss, ff | 1.77 | 1.77 | 1.85 | deg | at most 1.9, each corner | extracted | sweep_1g2, CI 64e80b3 |
-| Largest phase step | 1.0 GHz, band 0, tt | | 1.86 | | deg | at most 2.1 | extracted | sweep_1g0, CI 64e80b3 |
-| Largest phase step | 2.0 GHz, band 3, tt | | 2.05 | | deg | at most 2.1 | extracted | sweep_2g0, CI 64e80b3 |
-| Mean phase step | 1.2 GHz, band 1, tt, ss, ff | 1.406 | 1.412 | 1.414 | deg | | extracted | sweep_1g2, CI 64e80b3 |
+| Largest phase step | 1.2 GHz, band 1, quadrant 0, tt, ss, ff, rising sweep, code timing as under Static pins | 1.77 | 1.77 | 1.85 | deg | at most 1.9, each corner | extracted | sweep_1g2, CI 64e80b3 |
+| Largest phase step | 1.0 GHz, band 0, tt, rising sweep, code timing as under Static pins | | 1.86 | | deg | at most 2.1 | extracted | sweep_1g0, CI 64e80b3 |
+| Largest phase step | 2.0 GHz, band 3, tt, rising sweep, code timing as under Static pins | | 2.05 | | deg | at most 2.1 | extracted | sweep_2g0, CI 64e80b3 |
+| Mean phase step | 1.2 GHz, band 1, tt, ss, ff, rising sweep, code timing as under Static pins | 1.406 | 1.412 | 1.414 | deg | | extracted | sweep_1g2, CI 64e80b3 |
 | Output duty cycle | 2.0 GHz, band 3, ss, codes 0 and 43 held | 49.18 | | 49.21 | % | 47 to 53 | extracted | duty_2g0, CI 64e80b3 |
 | Output duty cycle with mismatch | as above, 6 samples, core without the decoder | 43.91 | | 51.32 | % | 47 to 53 | extracted | duty_core_2g0, CI c09ad3e |
 | Output duty cycle across the sweep | 1.2 GHz, band 1, tt, ss, ff, codes 0 to 63 | 49.60 | | 50.31 | % | | extracted | sweep_1g2, CI 64e80b3 |
@@ -156,7 +166,7 @@ Min and max are taken over the corners, bands or samples in the conditions colum
 | HD3 reduction, model | best code near 60 degrees, 1.2 GHz, tt, nominal | | 38.0 | | dB | | model | model, CI 64e80b3 |
 | HD3 reduction with mismatch, model | as above, 6 samples at tt and ss | 27.3 | | 52.0 | dB | at least 30 | model | model, CI 64e80b3 |
 | HD3 reduction with mismatch, model | as above, 6 samples at ff | 33.4 | | 41.5 | dB | at least 30 | model | model, CI 64e80b3 |
-| Model against transistors | 64 codes of quadrant 0, 1.2 GHz, band 1, tt | | 0.62 | | deg | at most 0.7 | model and extracted | sweep_1g2, CI 64e80b3 |
+| Model against transistors | 64 codes of quadrant 0, 1.2 GHz, band 1, tt, rising sweep, code timing as under Static pins | | 0.62 | | deg | at most 0.7 | model and extracted | sweep_1g2, CI 64e80b3 |
 
 Notes on the table:
 
@@ -173,15 +183,15 @@ Notes on the table:
 
 ![Phase against code](plots/phase.png)
 
-Phase of quadrant 0 against code, from code 0, at 1.2 GHz, band 1, tt, ss and ff, with the ideal law dashed (sweep_1g2, extracted).
+Phase of quadrant 0 against code, from code 0, at 1.2 GHz, band 1, tt, ss and ff, rising sweep, code timing as under Static pins, with the ideal law dashed (sweep_1g2, extracted).
 
 ![Phase step against code](plots/step.png)
 
-Step into each code of the same sweeps, with the specification's limit of 1.9 degrees (sweep_1g2, extracted).
+Step into each code of the same sweeps (rising sweep, code timing as under Static pins), with the specification's limit of 1.9 degrees (sweep_1g2, extracted).
 
 ![DNL and INL](plots/linearity.png)
 
-DNL and INL at tt against the end-point line of the same sweep (sweep_1g2, extracted). The sweep reads each code two cycles after it is applied, so these curves include the lag described under Limits of the characterisation.
+DNL and INL at tt against the end-point line of the same sweep, rising sweep, code timing as under Static pins (sweep_1g2, extracted). The sweep reads each code two cycles after it is applied, so these curves include the lag described under Limits of the characterisation.
 
 ![Output duty cycle across the sweep](plots/duty.png)
 
