@@ -5,6 +5,14 @@ Each bench run is one ngspice run on one thread, or for the model and the
 `.ci/run` must stay within 150 minutes of user CPU time, because a machine of
 this project's kind may have two cores and CI's limit is 120 minutes.
 
+## CI run of commit e9d669a
+
+Commit e9d669a changed documents only, so its circuits and benches are those
+of commit 64e80b3 below. `.ci/run` ran in a fresh clone with an empty HOME on
+an otherwise idle machine of 8 cores, with `signoff run` on 4 of them. It took
+45.4 minutes of wall time and 166.1 minutes of user CPU time, against 150,
+and exited 0. The CPU time of each bench was not collected in this run.
+
 ## CI run of commit 64e80b3
 
 This is the present CI. The benches start with every LO phase high and hold

@@ -38,7 +38,7 @@ where phi0 is 90 degrees plus the delay of the comparator and the buffer, common
 | 1 | 0 | 2 | −I (lo_in) | −Q (lo_qn) |
 | 1 | 1 | 3 | −Q (lo_qn) | +I (lo_ip) |
 
-Only phase differences between codes of one block are specified. phi0 moves with process, supply and temperature by a large part of a period. The HD3 figures assume that both PA halves are driven at codes of the same law, the first at code 0.
+Only phase differences between codes of one block are specified. phi0 moves with process, supply and temperature by a large part of a period. At 1.2 GHz, band 1, code 0 of the sweep sits 56.3 degrees after the rising edge of lo_ip at tt, 151.9 degrees at ss and 2.2 degrees at ff, modulo a period (sweep_1g2, CI e9d669a, extracted). The sweep reads code 0 about 31 ns after the start of its run, where the whole interpolator has settled within about 0.03 degree (note on the operating point of the benches). The HD3 figures assume that both PA halves are driven at codes of the same law, the first at code 0.
 
 ## Ports
 
@@ -133,6 +133,7 @@ Min and max are taken over the corners, bands or samples in the conditions colum
 | Run | What was run |
 |---|---|
 | CI 64e80b3 | `.ci/run` of commit 64e80b3 in a fresh clone |
+| CI e9d669a | `.ci/run` of commit e9d669a in a fresh clone, whose circuits and benches are those of commit 64e80b3 |
 | CI c09ad3e | `.ci/run` of commit c09ad3e in a fresh clone |
 | sim 64e80b3 | `make datasheet-runs` (supply at tt, `--at band=N`) on commit 64e80b3 |
 | sim 1cb6fba | `signoff sim` of headroom at tt, bands 0 and 3, on commit 1cb6fba, whose bias and summer are those of commit c09ad3e |
