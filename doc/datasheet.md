@@ -87,7 +87,7 @@ The code, quadrant and band pins are meant to be set before the output is used. 
 | code0..code5 | sweep_1g0, sweep_1g2, sweep_2g0, hold_1g2, duty_2g0, step_hold, step_hold_down | kit inverter sg13g2_inv_8 |
 | code0..code5 | rotate, supply, startup | kit inverter sg13g2_inv_1 |
 | code0..code5, quad0, quad1 | headroom | DC sources (code 32, quadrant 0) |
-| quad0, quad1 | every other bench of the whole interpolator | kit inverter sg13g2_inv_1 |
+| quad0, quad1 | every other bench | kit inverter sg13g2_inv_1 |
 | band0, band1 | every bench | DC source at vdd or 0 V |
 
 The phase-step figures come from rising code sweeps (code 0 up to 63, two LO cycles a code). Their code pins are driven by sg13g2_inv_8 from source edges of 40 ps that start 132 ps before a rising edge of the lo_ip source, so the units move near the instant where the summing waves of the old and the new code cross. A code change at another instant of the LO period, or a falling sweep, leaves a larger residue in the cycle that such a sweep reads. The largest step read then exceeds the specification's 1.9 degrees, at ss and ff for rising codes changed at the lo_ip edge and at every corner for a falling sweep. In a falling sweep the phase also steps backwards at the row boundaries, because the decoder's row lines are timed for rising codes. Held codes are not affected.

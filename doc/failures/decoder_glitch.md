@@ -91,6 +91,23 @@ of commit ab2b6a4, schematic, tt) read (degrees):
 
 The held phase of code 7 is 62.73 and of code 8 is 64.265 degrees.
 
+## Falling codes and other pin timings
+
+The early and late row lines are ordered for rising codes. On a falling row
+crossing the row line falls before the column lines rise, so for a moment the
+units of that row are held by neither, and they half switch towards bus B and
+back. Runs outside the project's benches, with falling sweeps and with the
+code pins changed at other instants of the LO period, read the phase stepping
+backwards at every row boundary of a falling sweep and largest steps above the
+specification's 1.9 degrees, while the held codes tried still stepped within
+it. The project has not run these cases itself, so no figures are given here.
+
+The circuit stays as it is, because the code pins are static in use and the
+row is stated for a sweep. The DISTIP datasheet (Static pins) names the
+direction, drivers and timing of the sweeps behind the step figures. A decoder
+that also orders falling crossings would need the late line to follow the
+direction of the change, and none was designed.
+
 ## Results
 
 Core of commit ab2b6a4 (bias, DAC, integrators, summer, comparator, buffer)
